@@ -1,0 +1,71 @@
+Bias start-up from a supply ramp with EN low and from enable
+
+* includes
+.include $ROOT/cells/frontend.spice
+
+* parameters
+.param tramp=500n ten1=700n toff=1500n ten2=1800n
+
+* forcing sources
+* VDD ramps with EN low and ENB following the supply, then EN rises twice
+vdd vdd 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
+vrefp vrefp 0 pwl(0 0 10n 0 {10n+tramp} {vrefp})
+vrefn vrefn 0 pwl(0 0 10n 0 {10n+tramp} {vrefn})
+ven enx 0 pwl(0 0 {ten1} 0 {ten1+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ten2} 0 {ten2+100p} {vdd})
+ren enx en 300
+venb enbx 0 pwl(0 0 10n 0 {10n+tramp} {vdd} {ten1} {vdd} {ten1+100p} 0 {toff} 0 {toff+100p} {vdd} {ten2} {vdd} {ten2+100p} 0)
+renb enbx enb 300
+vclamp clamp 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
+vclampb clampb 0 0
+vsum sum 0 {vcm}
+rsp sum sp 4k
+rsn sum sn 4k
+vlow low 0 0
+
+* device under test
+xbias vdd 0 vrefp vrefn en enb vcm vbn vbv bias
+
+* loads: clamped frontend on VBN, both VCOs on VBV
+xfe vdd 0 vcm vbn en enb clamp clampb sp sn vp vn frontend
+xvcop vdd 0 vcm vbv en enb vp low low low low vdd pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 vco
+xvcon vdd 0 vcm vbv en enb vn low low low low vdd pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 vco
+
+* saved nodes
+.save v(vbn) v(vbv) v(en) v(vdd)
+
+* control
+.control
+tran 200p 2600n
+
+* EN threshold from the settled supply
+meas tran vddf find v(vdd) at=600n
+let half = vddf/2
+
+* case 1: supply ramp with EN low, then EN rising
+meas tran ten1 when v(en)=$&half rise=1
+meas tran vbn1 find v(vbn) at=1480n
+meas tran vbv1 find v(vbv) at=1480n
+
+* case 2: enable with the supply up
+meas tran ten2 when v(en)=$&half rise=2
+meas tran vbn2 find v(vbn) at=2580n
+meas tran vbv2 find v(vbv) at=2580n
+
+* last time outside 2 % of final in each window, worst of VBN and VBV
+let out1 = ((abs(v(vbn)/vbn1 - 1) gt 0.02) + (abs(v(vbv)/vbv1 - 1) gt 0.02)) gt 0
+let out2 = ((abs(v(vbn)/vbn2 - 1) gt 0.02) + (abs(v(vbv)/vbv2 - 1) gt 0.02)) gt 0
+let last1 = vecmax(out1 * (time gt ten1) * (time lt 1480e-9) * time)
+let last2 = vecmax(out2 * (time gt ten2) * (time lt 2580e-9) * time)
+let ramp_ns = (last1 - ten1)*1e9
+let enable_ns = (last2 - ten2)*1e9
+let start_ns = ramp_ns
+if enable_ns > ramp_ns
+  let start_ns = enable_ns
+end
+echo "ramp_ns = $&ramp_ns"
+echo "enable_ns = $&enable_ns"
+echo "start_ns = $&start_ns"
+echo "vbn_final = $&vbn2"
+echo "vbv_final = $&vbv2"
+.endc
+.end

@@ -1,0 +1,83 @@
+# Design failures
+
+Each failure met while designing the first-cut transistors, with its cause and the fix that
+went in. Blocks are in the order of the signal path.
+
+## Front end (gmc, follower, pinet)
+
+- **Tail sinks in triode at 0.83 V input CM.** The sinks at the unit overdrive left about
+  -8 mV of Vds margin. A local low-overdrive bias (VBT) for the sinks and a wider pair (W/L 180)
+  fixed it.
+- **CMFB out of range at 1.62 V.** The pfet_01v8 loads have a threshold near 1.06 V at ss_cold,
+  so the CMFB output sat near 0.5 V. The loads and the CMFB mirror are pfet_01v8_lvt now.
+- **Low DC gain.** The plain lvt pair gave A0 of 38 to 41 dB. A cascode with a fixed diode-stack
+  gate was in triode at ff_hot, so the cascode gate now follows a replica of the pair's source.
+- **Noise set by tail flicker (66.5 dB).** In a split tail the sink noise reaches the
+  differential output directly. The sinks are 500 um2 at a higher overdrive.
+- **Outputs slewed off VCM at clamp release.** Forcing both OP and ON to VCM left the CMFB
+  to integrate its own offset and its output railed. The clamp now shorts OP to ON and lets the
+  CMFB hold their common mode.
+- **Clamps open at ss_cold.** Standard-threshold gates barely conduct at 0.9 V from a 1.62 V
+  supply. The clamp switches are lvt.
+- **Slow wake.** 24 pF of sink gates on a 10 uA diode took over 1 us to charge, and the tails
+  started before the CMFB, so the outputs fell by 0.7 V. A 40 uA VBT diode, smaller sinks and a
+  CMFB run from VBN brought settling under 300 ns.
+- **Slow bias start.** Large CMFB sinks on VBN (400 um2) slowed the bias cell's own start. They
+  were removed.
+- **CM offset of 18 mV sigma.** In a split-tail degenerated CMFB the sink mismatch times the
+  degeneration becomes offset. Shared CMFB tails and a half-scale load-replica mirror give
+  2 mV sigma.
+- **Extra integrator zero.** A nulling resistor in series with each Miller capacitor put a zero
+  near 15 MHz into the integrator. One nulling resistor at the common node avoids it.
+
+## Resistor DAC
+
+- **Drivers too weak.** With the PMOS well at VDD and sources 0.6 V from the rails, body effect
+  gave 1.5 to 2.8 kOhm against a 500 Ohm budget. The drivers are lvt, with the PMOS well on
+  VREFP.
+
+## Bias and VCO
+
+- **Plain PMOS mirrors had no headroom.** A pfet_01v8 w=4 l=1 carries only 6 uA at
+  Vgs = -1.2 V, so every mirror moved to pfet_01v8_lvt. The lvt device needs L >= 0.35, so the
+  power-down clamps stay plain pfet.
+- **Bad model bins.** At ss a pfet w=0.42 l=20 fails the BSIM parameter check, and at ff so does
+  a pfet_lvt w=0.55 l=1. They became l=8 and w=1.1 l=2.
+- **Second current loop stuck at zero.** The Vgs/R loop of the VCO current has a stable zero
+  state, and VBV stayed low until about 500 ns, which left the trim frequency 25 % low. A 0.5 uA
+  sink from the running reference now pulls it out, and both currents settle in about 100 ns.
+- **Ring frequency moved with the simulator settings.** The same deck gave 22.0, 25.7 and
+  24.4 MHz with the default reltol. The trim and drift decks run gear, reltol = 1e-4 and a 50 ps
+  maximum step.
+- **Trim range missed ss.** Code 31 reached only 24.5 MHz at ss with res high. The starve
+  devices went from w = 0.8 to 0.9, about 12 % more ring current.
+- **Slow NB node.** NB ran at a fifth of the ring current, which put its pole near 50 MHz. It
+  now runs at the full sum, for 10 uA more a VCO.
+- **Frequency falls as VDD rises.** Equal starving makes every node swing the full rail, so the
+  period goes as VDD over I, and the 27 C code misses its drift budget at ff. One attempt is
+  recorded in doc/attempts/vco_supply_drift.md, and the item is on the pending list.
+
+## Quantizer and control
+
+- **Clock NAND drew from VDD in power-down.** With the clock input on the output side of the
+  NAND stack, a running clock pumps the stack node from VDD. EN is on the output side now, in
+  ctrl and in the quantizer.
+- **Power-down current needs a stopped ring.** The sampling flip-flops' first stage is
+  transparent with EN low, so a phase that still toggles draws current. The VCO holds every PH at
+  a rail in power-down.
+- **Bench window narrower than the flip-flop's setup shift at ss.** The sampling point moves more
+  than 100 ps ahead of the clock crossing at ss, so one clock read 7 edges against 8. The
+  quantizer bench excludes edges within 200 ps of the clock and still checks the running total.
+
+## Benches
+
+- **cmfb bench outputs railed under mismatch.** With the integrator open, a mismatch sample
+  drives the outputs to a rail. The bench closes a DC servo below 1 uHz on VP - VN only.
+- **Powerdown bench too slow for a millisecond hold.** A 2.5 ms hold with the clock stopped
+  low and then high was meant to show floating nodes, but the run had not finished after 20
+  minutes at tt. The bench holds 2 us, and the longer case is on the pending list.
+- **A gated clock source kept the time step small.** A pulse source multiplied by a gate still
+  sets a breakpoint at every edge. The powerdown clock is a pulse source with a cycle count.
+- **Loop bench took over 15 minutes.** The transient's print step of 20 ps also set its largest
+  time step, so ngspice took at least 86,500 points. The step is 1 ns now, and edges still get
+  small steps from the truncation-error control.
