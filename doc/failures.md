@@ -78,6 +78,9 @@ went in. Blocks are in the order of the signal path.
   minutes at tt. The bench holds 2 us, and the longer case is on the pending list.
 - **A gated clock source kept the time step small.** A pulse source multiplied by a gate still
   sets a breakpoint at every edge. The powerdown clock is a pulse source with a cycle count.
+- **Logic fault voided instead of caught.** The sequencer bench reported each miss with
+  $error, and signoff voids a run whose output says ERROR, so the planted clamp_late fault gave
+  no figure at all. The benches print their misses as plain lines now and end with the count.
 - **Loop bench took over 15 minutes.** The transient's print step of 20 ps also set its largest
   time step, so ngspice took at least 86,500 points. The step is 1 ns now, and edges still get
   small steps from the truncation-error control.
