@@ -51,7 +51,7 @@ The trim, cmfb, noise, startup and quantizer figures come from
 `signoff sim signoff/norsigma.toml BENCH --samples 0` at all three corners, and the powerdown
 figures at the two corners its rows name. The model, its SNDR
 rows and the agreement row are not built yet. The VCO supply drift with the 27 C code
-(`make vco-drift`, doc/vco_drift.md) is outside its plan budget, see doc/attempts/vco_supply_drift.md.
+(`make vco-drift`, doc/vco_drift.md) is outside its budget, see doc/attempts/vco_supply_drift.md.
 
 Rows still open are in `signoff/pending`, which CI prints.
 

@@ -23,7 +23,7 @@ and bypass took another quarter off the evaluation.
 
 ## What it means for CI
 
-A loop run costs about 19 minutes of one core, against the 15 minutes that the plan allowed.
+A loop run costs about 19 minutes of one core, against the 15 minutes budgeted for it.
 A whole `signoff run` has 13 loop transients (three corners at three inputs, and four mismatch
 samples at tt) and three overload transients, so about 300 core-minutes. On 8 cores that is
 about 40 minutes of loop runs, and CI takes longer than the 30 minutes it aims at. The measured
