@@ -3,9 +3,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build loop test pytest signoff pending vco-drift clean
+.PHONY: all deps build loop test pytest signoff pending vco-drift clean
 
 all: loop
+
+# Python packages of the benches and tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 build: build/sequencer.vvp
 
@@ -14,17 +18,41 @@ build/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # main job: the whole loop at tt, vin = +0.5 FS
-loop: build
-	signoff sim signoff/norsigma.toml loop --corner tt --at vin=0.5
+loop: deps build layout
+	signoff sim signoff/norsigma.toml loop --corner tt --at vin=0.5 --samples 0
 
-pytest: build
+# the loop near full scale at the two extreme corners, recorded in doc/loop_extremes.md
+.PHONY: loop-extremes
+loop-extremes: build layout
+	mkdir -p build/extremes
+	for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/norsigma.toml loop --corner $$corner --at vin=-0.9,0.9 --samples 0 -j 2 \
+	    > build/extremes/$$corner.log 2>&1; status=$$?; \
+	  cat build/extremes/$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
+
+pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# frontend GDS from its Magic script (about 5 s, so it is always rebuilt)
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/frontend.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl < /dev/null > build/gds/frontend.log 2>&1 || (tail -20 build/gds/frontend.log; exit 1)
+	test -s build/gds/frontend.gds
+
+# picture of the frontend layout for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/frontend.gds doc/frontend_layout.png
 
 pending:
 	@echo "== signoff/pending"
@@ -35,6 +63,22 @@ test: pytest signoff pending
 # VCO drift with the 27 C trim code over supply and temperature (DR2), recorded in doc/
 vco-drift: build
 	$(PYTHON) scripts/vco_drift.py
+
+# mismatch spread of the short frontend and VCO benches, 30 samples at tt (doc/mismatch.md)
+MISMATCH_BENCHES ?= cmfb vco
+.PHONY: mismatch
+mismatch:
+	-signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j 1 --out build/mismatch
+	$(PYTHON) scripts/mismatch.py build/mismatch --benches $(MISMATCH_BENCHES) \
+	  --command "signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j 1"
+
+# the block benches at the four crossed corners, outside CI (doc/crossed_corners.md)
+CROSSED_BENCHES ?= startup cmfb noise quantizer vco trim
+.PHONY: crossed
+crossed:
+	-signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j 1 --out build/crossed
+	$(PYTHON) scripts/crossed_corners.py build/crossed --benches $(CROSSED_BENCHES) \
+	  --command "signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j 1"
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * gmc: degenerated lvt pair Gm-C integrator with DDA common-mode feedback
-.subckt gmc VDD VSS VCM VBN EN ENB CLAMP CLAMPB SP SN OP ON VP VN
+.subckt gmc VDD VSS VCM VBN EN ENB CLAMP CLAMPB SP SN OP ON VP VN CMO CMG
 
 * input pair, OP is the drain of the SN device
 XM1 C1 SP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
@@ -37,8 +37,10 @@ XB8 SR VBT VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=5 ad=7.25 as=7.25 pd=50.58 ps=
 * keeps 10 uA x 20 kOhm = 0.2 V across it at every corner. XB8 sinks both 10 uA branches.
 
 * loads
-XM5 ON CMC D1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XM6 OP CMC D2 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* The load gates (CMG) and the CMFB amplifier output (CMO) are separate pins, joined by a
+* strap in norsigma_core, so the cmfb testbench can break the common-mode loop there.
+XM5 ON CMG D1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XM6 OP CMG D2 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * 200 um2 each for flicker, L=2.5 for output resistance
 XRL1 VDD D1 VSS sky130_fd_pr__res_high_po w=2 l=8
 XRL2 VDD D2 VSS sky130_fd_pr__res_high_po w=2 l=8
@@ -46,9 +48,9 @@ XRL2 VDD D2 VSS sky130_fd_pr__res_high_po w=2 l=8
 
 * CMFB sense, two degenerated lvt pairs comparing OP and ON with VCM
 XM7 X OP T1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM8 CMC VCM T2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM8 CMO VCM T2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM9 X ON T3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM10 CMC VCM T4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM10 CMO VCM T4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * lvt and W/L 16 for tail headroom at 0.9 V
 XRD1 T1 TA VSS sky130_fd_pr__res_high_po w=0.5 l=10.2
 XRD2 T2 TA VSS sky130_fd_pr__res_high_po w=0.5 l=10.2
@@ -63,7 +65,7 @@ XM13 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 
 * CMFB mirror
 XM15 X X M1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM16 CMC X M2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM16 CMO X M2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRM1 VDD M1 VSS sky130_fd_pr__res_high_po w=1 l=8.3
 XRM2 VDD M2 VSS sky130_fd_pr__res_high_po w=1 l=8.3
 * A half-scale copy of a load with its 3 kOhm degeneration, so X sits at the CMC
@@ -73,10 +75,12 @@ XRM2 VDD M2 VSS sky130_fd_pr__res_high_po w=1 l=8.3
 XCM1 OP CMZ sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 XCM2 ON CMZ sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 * 1.8 pF each, also part of the differential integrating capacitance
-XRZ CMZ CMC VSS sky130_fd_pr__res_high_po w=1 l=17
+XRZ CMZ CMG VSS sky130_fd_pr__res_high_po w=1 l=17
 * We share one nulling resistor between both Miller caps. CMZ carries no differential
 * signal, so the resistor adds no zero to the integrator. About 6 kOhm puts the CM zero
-* in the left half-plane.
+* in the left half-plane. It ends on CMG, the load side of the strap, because a probe at
+* the strap then breaks every common-mode loop. On CMO the Miller path would close a
+* second loop beside the probe.
 
 * clamps
 XMC1 OP CLAMP ON VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -91,7 +95,7 @@ XMC8 VN CLAMPB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd
 * into a rail, and the outputs would slew far off VCM at release.
 
 * power-down
-XMP1 CMC EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 CMO EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 X EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3 PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 VBT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -12,7 +12,7 @@ Xrdacp VDD VSS VREFP VREFN EN ENB INP SP DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9
 Xrdacn VDD VSS VREFP VREFN EN ENB INN SN DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 rdac
 
 * Gm-C, followers and pi network
-Xfront VDD VSS VCM VBN EN ENB CLAMP CLAMPB SP SN VP VN frontend
+Xfront VDD VSS VCM VBN EN ENB CLAMP CLAMPB SP SN VP VN CMC CMC frontend
 
 * inner capacitor DACs
 Xcdacp VDD VSS DP0 DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DP13 DP14 VP cdac
@@ -25,12 +25,9 @@ Xquantp VDD VSS CLK EN ENB PP0 PP1 PP2 PP3 PP4 PP5 PP6 PP7 PP8 PP9 PP10 PP11 PP1
 Xquantn VDD VSS CLK EN ENB PN0 PN1 PN2 PN3 PN4 PN5 PN6 PN7 PN8 PN9 PN10 PN11 PN12 PN13 PN14 DN0 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 DN13 DN14 quantizer
 
 * estimated wire loads
-* These are estimates for the schematic, not extracted values: about 0.1 fF/um of metal 1-2
-* wiring over the planned route lengths.
-Cwire_sp SP VSS 30f
-Cwire_sn SN VSS 30f
-Cwire_vp VP VSS 40f
-Cwire_vn VN VSS 40f
+* Routes between blocks outside the drawn frontend, which supplies its own wiring on SP, SN, VP
+* and VN. These are estimates, not extracted values: about 0.1 fF/um of metal 1-2 wiring over
+* the planned route lengths.
 Cwire_vcm VCM VSS 60f
 Cwire_clk CLK VSS 80f
 Cwire_clkin CLKIN VSS 20f

@@ -125,3 +125,104 @@ Second review
        bench holds 2 us as before. The DC solution with PD high and the clock stopped low and
        high is listed in signoff/pending.
      - signoff/pending (powerdown_floating)
+
+Review of the first cut
+-----------------------
+
+The first cut (whole core as schematic transistors at the three corners) was read as a design
+review reads it: netlists, benches and the waveforms of one CI run. The repairs below went into
+the second cut. Figures name the bench and corner that made them; "tt / ss_cold / ff_hot" lists
+the three locked corners in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 38 27
+
+   * - Id
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - FC1
+     - The trim DAC fed PB beside the V-to-I pair, so the ring current spanned 4 to 20 uA,
+       full scale was reached only at full steering and a -3 dBFS tone compressed (third
+       harmonic -26.4 dB, reach 9.1 counts, saturation 42 MHz at tt).
+     - The trim DAC is the split tail of a degenerated lvt pair (9 kOhm between the sources), and
+       a fixed current is taken out of PB so the pair swings a smaller fraction of its current.
+       Third harmonic -50.1 / -53.3 / -44.3 dB, reach 15.0 / 14.7 / 14.2, saturation 63.2 /
+       52.9 / 55.0 MHz, Kv 147 / 124 / 119 MHz/V with the 27 C codes. The ff_hot third harmonic
+       misses -45 dB by 0.7 dB and is listed. The V-to-F delay grew to 4.2 ns at tt (pole
+       38 MHz against 200 MHz in the plan), because shorter ring devices pushed the process
+       spread past the trim range. It is listed.
+     - vco bench rows vco_linearity, vco_reach, vco_saturation at every corner; loop bench at
+       every corner and input
+   * - FC1b
+     - VCO common frequency drifts with supply and temperature (first cut -17.8 % with the
+       27 C code at ff, 125 C, 1.98 V).
+     - Second attempt with the new cell: -6.6 % at ss, -40 C, 1.62 V and -17.5 % at ff, 125 C,
+       1.98 V (vco bench). The full sweep was not rerun on the final cell and a third attempt
+       was not made, so the drift stays listed (doc/attempts/vco_supply_drift.md).
+     - ``make vco-drift``; signoff/pending (vco_supply_drift)
+   * - FC2
+     - The loop rows judged a 64-clock mean only, so a loop toggling between large codes passed.
+     - Rows of the project's own, loop_count_min >= 1 and loop_count_max <= 14, at every corner
+       and input, and the code rms printed. Near full scale the loop is recorded at -0.9 and
+       +0.9 FS at ss_cold and ff_hot.
+     - loop bench; ``make loop-extremes`` (doc/loop_extremes.md)
+   * - FC3
+     - The start-up row judged each bias node against its own final value, so a Vgs/R loop
+       stuck in its zero state passed.
+     - A case counts as started only once VBN and VBV are within 2 % of their final values and
+       both unit currents (bench replicas) within 10 % of the DC solution at that corner. With
+       the start-up devices disabled the bench gives 780 ns at tt and the row fails. Start-up
+       133 / 258 / 179 ns.
+     - startup bench (bias_startup at every corner)
+   * - FC4
+     - The loop deck ran the default reltol, while a VCO deck moved by over 10 % with it.
+     - None needed: on a 0.75 us slice at tt the landed deck agreed with gear at reltol 1e-4
+       and 50 ps within 0.3 % in f0 and one count in 24 clocks. The new setting (sine clock,
+       reltol 1.5e-3) gives the reference's f0 and mean exactly.
+     - slice table in doc/loop_timing.md (``scripts/loop_slice.py``)
+   * - FC5
+     - The CMFB margin came from a source in series with VCM, a path with feed-forward.
+     - A Tian probe between CMO and CMG, brought out as two pins and joined in norsigma_core,
+       and a step at the same place. The nulling resistor now ends on CMG, so every
+       common-mode loop passes through the probe. 81.6 / 86.7 / 76.4 deg on the schematic,
+       80.3 / 85.6 / 75.0 deg extracted, step overshoot 1 % or less.
+     - cmfb bench (cmfb_stability, both configurations)
+   * - FC6
+     - A loop run cost 19 core-minutes and CI took 99 minutes on 8 cores.
+     - A sine clock (no breakpoints) and reltol 1.5e-3, checked on the slice. A run takes
+       131,000 iterations at tt against 177,000, about 22 minutes with seven other runs side by
+       side. A settling count of 48 clocks was tried and reverted, because the ready_settled
+       window at ss_cold then fell inside the pi network's RB settling (3.9 % FS).
+     - doc/loop_timing.md; the measured CI time in the README
+   * - 4 (second review)
+     - A floating node in power-down drifts over milliseconds.
+     - The powerdown bench solves the DC operating point with PD high and the clock stopped low
+       and high, checks that each converged with EN low and CLAMP high, and reports the largest
+       of these and the transient: 0.047 uA (op) and 0.21 uA (transient) at tt, 39.7 uA (op) at
+       ff_hot. The DC solutions agree with the transients, so no node floats.
+     - powerdown bench (powerdown_current, powerdown_current_hot)
+   * - Mismatch
+     - Four loop samples at tt were the only mismatch runs.
+     - ``make mismatch`` runs 30 fixed-seed samples of the cmfb bench (doc/mismatch.md). One
+       sample puts the output common mode 5.28 mV off VCM against the 5 mV budget. The VCO half
+       (f0 and Kv of P against N) is wired and not run yet.
+     - ``make mismatch``; signoff/pending (vco_mismatch)
+   * - Unit cells
+     - The VCO stage and the RDAC unit were written out 15 times device by device.
+     - ``vco_stage`` and ``rdac_unit`` are subcircuits instantiated 15 times, each instance with
+       its own mismatch draw.
+     - tests/test_size.py; every loop run
+   * - Crossed
+     - The corners crossed within the specification's ranges were never run.
+     - Every block's shortest bench ran once at four crossings (doc/crossed_corners.md). Every
+       locked row holds there. The VCO misses f0, third harmonic, reach and saturation at the
+       crossings, partly because its bench picks the trim code from the supply. It is listed.
+     - ``make crossed``; signoff/pending (vco_crossed)
+   * - Drawn
+     - The frontend was schematic only.
+     - Drawn in Magic Tcl (layout/frontend.tcl), DRC and LVS clean, extracted with capacitance
+       and simulated in every bench of both configurations. A planted layout fault
+       (pair_drain_swap) is caught by LVS.
+     - signoff/frontend.toml; every bench of signoff/norsigma.toml

@@ -33,7 +33,9 @@ Vinn inn_src 0 pwl(0 {vcm-0.3*vstart} {tstep} {vcm-0.3*vstart} {tstep+10n} {vcm-
 Rinn inn_src inn {rsource}
 
 * 100 MHz clock, power-down and trim
-Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* A sine clock, as from a low-jitter generator, puts no breakpoints in the transient. The ctrl
+* buffers square it up.
+Vclk clk_src 0 sin({vdd/2} {vdd/2} 100meg 5n)
 Rclk clk_src clk 50
 Vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+100p} 0)
 Rpd pd_src pd 50
@@ -63,9 +65,9 @@ Xcore vdd 0 vrefp vrefn inp inn clk en clamp t0 t1 t2 t3 t4
 .save v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9) v(dp10) v(dp11) v(dp12) v(dp13) v(dp14) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14)
 
 * KLU factors this 1,600-device matrix three times faster than SPARSE, and bypass skips
-* devices whose terminals have not moved. Together they cut the analysis time to 0.44 of a
-* plain run (300 ns of the loop at tt).
-.option klu bypass=1
+* devices whose terminals have not moved. A reltol of 1.5e-3 with the sine clock matches a gear
+* run at 1e-4 and 50 ps on f0 and the code mean, with 20 % fewer iterations (doc/loop_timing.md).
+.option klu bypass=1 reltol=1.5e-3
 
 .tran 1n {tstop}
 

@@ -100,6 +100,7 @@ def loop_figures(table, vin, vdd, clock_period=10e-9):
 
     return {
         "code_mean": mean_after,
+        "code_rms": code_after.std(),
         "code_error_pct": abs(mean_after / CODE_FULL_SCALE - vin) * 100,
         "settle_error_pct": abs(code_before.mean() - mean_after) / CODE_FULL_SCALE * 100,
         "wake_us": (ready - pd_fall) * 1e6,

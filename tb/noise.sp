@@ -26,7 +26,7 @@ xrdp vdd 0 vrefp vrefn en enb inp sp hi hi hi hi hi hi hi low low low low low lo
 xrdn vdd 0 vrefp vrefn en enb inn sn hi hi hi hi hi hi hi low low low low low low low low rdac
 
 * device under test
-xfe vdd 0 vcm vbn en enb clamp clampb sp sn vp vn frontend
+xfe vdd 0 vcm vbn en enb clamp clampb sp sn vp vn cmc cmc frontend
 
 * load, CDAC and the VCO input gate
 xcdp vdd 0 low low low low low low low low low low low low low low low vp cdac

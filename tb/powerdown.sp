@@ -64,10 +64,8 @@ Xcore vdd 0 vrefp vrefn inp inn clk en clamp t0 t1 t2 t3 t4
 .control
 run
 meas tran idd_avg avg i(vidd) from=1.65u to=2.65u
-let idd_na = idd_avg*1e9
-let idd_ua = idd_avg*1e6
-echo "idd_na = $&idd_na"
-echo "idd_ua = $&idd_ua"
+let idd_tran_ua = idd_avg*1e6
+echo "idd_tran_ua = $&idd_tran_ua"
 rusage traniter tranpoints
 .endc
 .end

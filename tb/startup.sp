@@ -7,15 +7,16 @@ Bias start-up from a supply ramp with EN low and from enable
 .param tramp=500n ten1=700n toff=1500n ten2=1800n
 
 * forcing sources
-* VDD ramps with EN low and ENB following the supply, then EN rises twice
-vdd vdd 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
-vrefp vrefp 0 pwl(0 0 10n 0 {10n+tramp} {vrefp})
-vrefn vrefn 0 pwl(0 0 10n 0 {10n+tramp} {vrefn})
-ven enx 0 pwl(0 0 {ten1} 0 {ten1+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ten2} 0 {ten2+100p} {vdd})
+* VDD ramps with EN low and ENB following the supply, then EN rises twice. The DC values
+* are the running state, for the operating point that sets the window.
+vdd vdd 0 dc {vdd} pwl(0 0 10n 0 {10n+tramp} {vdd})
+vrefp vrefp 0 dc {vrefp} pwl(0 0 10n 0 {10n+tramp} {vrefp})
+vrefn vrefn 0 dc {vrefn} pwl(0 0 10n 0 {10n+tramp} {vrefn})
+ven enx 0 dc {vdd} pwl(0 0 {ten1} 0 {ten1+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ten2} 0 {ten2+100p} {vdd})
 ren enx en 300
-venb enbx 0 pwl(0 0 10n 0 {10n+tramp} {vdd} {ten1} {vdd} {ten1+100p} 0 {toff} 0 {toff+100p} {vdd} {ten2} {vdd} {ten2+100p} 0)
+venb enbx 0 dc 0 pwl(0 0 10n 0 {10n+tramp} {vdd} {ten1} {vdd} {ten1+100p} 0 {toff} 0 {toff+100p} {vdd} {ten2} {vdd} {ten2+100p} 0)
 renb enbx enb 300
-vclamp clamp 0 pwl(0 0 10n 0 {10n+tramp} {vdd})
+vclamp clamp 0 dc {vdd} pwl(0 0 10n 0 {10n+tramp} {vdd})
 vclampb clampb 0 0
 vsum sum 0 {vcm}
 rsp sum sp 4k
@@ -26,15 +27,35 @@ vlow low 0 0
 xbias vdd 0 vrefp vrefn en enb vcm vbn vbv bias
 
 * loads: clamped frontend on VBN, both VCOs on VBV
-xfe vdd 0 vcm vbn en enb clamp clampb sp sn vp vn frontend
+xfe vdd 0 vcm vbn en enb clamp clampb sp sn vp vn cmc cmc frontend
 xvcop vdd 0 vcm vbv en enb vp low low low low vdd pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 vco
 xvcon vdd 0 vcm vbv en enb vn low low low low vdd pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 vco
 
+* unit current replicas
+* One unit device on each bias line, drain at VDD, reads the unit current that the line sets.
+* A stuck Vgs/R loop leaves VBV some 10 % low but its unit current near a quarter of the DC
+* value, so the window is judged on these currents.
+vunitn vdd unitn 0
+xunitn unitn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vunitv vdd unitv 0
+xunitv unitv vbv 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * saved nodes
-.save v(vbn) v(vbv) v(en) v(vdd)
+.save v(vbn) v(vbv) v(en) v(vdd) i(vunitn) i(vunitv)
 
 * control
 .control
+* DC solution with the supply up and EN high
+op
+let unitn_dc = i(vunitn)
+let unitv_dc = i(vunitv)
+set unitn_dc = $&unitn_dc
+set unitv_dc = $&unitv_dc
+let unitn_ua = unitn_dc * 1e6
+let unitv_ua = unitv_dc * 1e6
+echo "unitn_dc_ua = $&unitn_ua"
+echo "unitv_dc_ua = $&unitv_ua"
+
 tran 200p 2600n
 
 * EN threshold from the settled supply
@@ -51,9 +72,12 @@ meas tran ten2 when v(en)=$&half rise=2
 meas tran vbn2 find v(vbn) at=2580n
 meas tran vbv2 find v(vbv) at=2580n
 
-* last time outside 2 % of final in each window, worst of VBN and VBV
-let out1 = ((abs(v(vbn)/vbn1 - 1) gt 0.02) + (abs(v(vbv)/vbv1 - 1) gt 0.02)) gt 0
-let out2 = ((abs(v(vbn)/vbn2 - 1) gt 0.02) + (abs(v(vbv)/vbv2 - 1) gt 0.02)) gt 0
+* A case counts as settled once VBN and VBV are inside 2 % of their own final values and
+* both unit currents inside 10 % of the DC solution. A Vgs/R loop stuck in its zero state
+* never enters the second window, so its start time runs to the end of the case.
+let dc1 = (abs(i(vunitn)/$unitn_dc - 1) gt 0.1) + (abs(i(vunitv)/$unitv_dc - 1) gt 0.1)
+let out1 = ((abs(v(vbn)/vbn1 - 1) gt 0.02) + (abs(v(vbv)/vbv1 - 1) gt 0.02) + dc1) gt 0
+let out2 = ((abs(v(vbn)/vbn2 - 1) gt 0.02) + (abs(v(vbv)/vbv2 - 1) gt 0.02) + dc1) gt 0
 let last1 = vecmax(out1 * (time gt ten1) * (time lt 1480e-9) * time)
 let last2 = vecmax(out2 * (time gt ten2) * (time lt 2580e-9) * time)
 let ramp_ns = (last1 - ten1)*1e9
@@ -65,6 +89,16 @@ end
 echo "ramp_ns = $&ramp_ns"
 echo "enable_ns = $&enable_ns"
 echo "start_ns = $&start_ns"
+
+* final unit currents against the DC solution, worst of both cases
+meas tran unitn1 find i(vunitn) at=1480n
+meas tran unitv1 find i(vunitv) at=1480n
+meas tran unitn2 find i(vunitn) at=2580n
+meas tran unitv2 find i(vunitv) at=2580n
+let unitn_error = 100 * max(abs(unitn1/$unitn_dc - 1), abs(unitn2/$unitn_dc - 1))
+let unitv_error = 100 * max(abs(unitv1/$unitv_dc - 1), abs(unitv2/$unitv_dc - 1))
+echo "unitn_dc_error_pct = $&unitn_error"
+echo "unitv_dc_error_pct = $&unitv_error"
 echo "vbn_final = $&vbn2"
 echo "vbv_final = $&vbv2"
 .endc

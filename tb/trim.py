@@ -93,7 +93,6 @@ trim search, code {code}
 * includes
 .include {header}
 .include {netlist}
-.include {root}/cells/frontend.spice
 
 * supplies and references
 vdd vdd 0 {{vdd}}
@@ -120,7 +119,7 @@ rsn sum sn 4k
 
 * device under test
 xbias vdd 0 vrefp vrefn en enb vcm vbn vbv bias
-xfront vdd 0 vcm vbn en enb clamp clampb sp sn vp vn frontend
+xfront vdd 0 vcm vbn en enb clamp clampb sp sn vp vn cmc cmc frontend
 xvco vdd 0 vcm vbv en enb vp t0 t1 t2 t3 t4 {phases} vco
 {loads}
 

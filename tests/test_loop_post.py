@@ -66,6 +66,7 @@ def test_known_answer():
     figures = loop_post.loop_figures(synthetic(), vin=0.5, vdd=VDD)
     # after READY: codes 5 then 7, mean 6; before: 4
     assert figures["code_mean"] == pytest.approx(6.0)
+    assert figures["code_rms"] == pytest.approx(1.0)
     assert figures["code_error_pct"] == pytest.approx(10.0)
     assert figures["settle_error_pct"] == pytest.approx(20.0)
     assert figures["wake_us"] == pytest.approx(1.0555, abs=1e-4)
@@ -81,6 +82,14 @@ def test_scale_catches_factor_of_two():
     figures = loop_post.loop_figures(synthetic(plus_after=(15, 15), minus_after=(5, 5)),
                                      vin=1.0, vdd=VDD)
     assert figures["code_error_pct"] == pytest.approx(0.0)
+
+
+def test_rms_about_the_mean():
+    # codes 5 and 9 in equal halves: mean 7, rms 2 (a factor of 2 on the 5 and 7 case)
+    figures = loop_post.loop_figures(synthetic(plus_after=(10, 14)), vin=0.5, vdd=VDD)
+    assert figures["code_rms"] == pytest.approx(2.0)
+    steady = loop_post.loop_figures(synthetic(plus_after=(12, 12)), vin=0.5, vdd=VDD)
+    assert steady["code_rms"] == pytest.approx(0.0)
 
 
 def test_sign_of_code():

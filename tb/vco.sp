@@ -1,0 +1,109 @@
+VCO transfer: two VCOs driven in opposite directions about VCM, DC sweep, step and saturation
+
+* parameters
+* 27 C trim code of each process, from the trim search (search_code in tb/trim.py) on bias and
+* vco at 1.8 V and 27 C with the process's res and cap, as scripts/vco_drift.py runs it. A deck
+* cannot read the process, so the code follows the supply, which is 1.62 V only at ss_cold and
+* 1.98 V only at ff_hot among the locked corners. trim_code and f0_mhz show a wrong code.
+.param code={vdd < 1.7 ? 23 : (vdd > 1.9 ? 9 : 16)}
+.param bit0={code - 2*floor(code/2)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit3={floor(code/8) - 2*floor(code/16)}
+.param bit4={floor(code/16) - 2*floor(code/32)}
+
+* supplies and references
+vdd vdd 0 {vdd}
+* VCO P has its own supply source for its current
+vddp vddp 0 {vdd}
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+
+* enable with real edges
+ven enx 0 pwl(0 0 5n 0 5.1n {vdd})
+ren enx en 300
+venb enbx 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+renb enbx enb 300
+
+* trim word
+vt0 t0 0 {vdd*bit0}
+vt1 t1 0 {vdd*bit1}
+vt2 t2 0 {vdd*bit2}
+vt3 t3 0 {vdd*bit3}
+vt4 t4 0 {vdd*bit4}
+
+* input drive u = VIN_P - VCM = VCM - VIN_N, 120 ns a level
+* start at zero while the bias starts, the sweep in alternating signs, back to zero for f0, a
+* 50 mV step for the V-to-F delay, then 450 mV to steer the pairs fully for the saturated
+* frequency
+vu u 0 pwl(0n 0 350n 0 350.2n -30m 470n -30m 470.2n 30m 590n 30m 590.2n -60m 710n -60m 710.2n 60m 830n
++ 60m 830.2n -90m 950n -90m 950.2n 90m 1070n 90m 1070.2n -120m 1190n -120m 1190.2n 120m 1310n
++ 120m 1310.2n -170m 1430n -170m 1430.2n 170m 1550n 170m 1550.2n -250m 1670n -250m 1670.2n
++ 250m 1790n 250m 1790.2n 0 1910n 0 1910.1n 50m 1990n 50m 1990.2n 450m 2110n 450m)
+edp dp vcm u 0 1
+edn dn vcm u 0 -1
+* pi-network resistance at the VCO inputs
+rp dp vp 4k
+rn dn vn 4k
+
+* device under test
+xbias vdd 0 vrefp vrefn en enb vcm vbn vbv bias
+xvcop vddp 0 vcm vbv en enb vp t0 t1 t2 t3 t4 pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 vco
+xvcon vdd 0 vcm vbv en enb vn t0 t1 t2 t3 t4 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 vco
+
+* quantizer loads
+* each phase drives one sampling flip-flop input (qdff), a 1 um PMOS and a 0.42 um NMOS gate
+.subckt phase_load VDD VSS PH
+XP VDD PH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN VSS PH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+xlp0 vdd 0 pp0 phase_load
+xlp1 vdd 0 pp1 phase_load
+xlp2 vdd 0 pp2 phase_load
+xlp3 vdd 0 pp3 phase_load
+xlp4 vdd 0 pp4 phase_load
+xlp5 vdd 0 pp5 phase_load
+xlp6 vdd 0 pp6 phase_load
+xlp7 vdd 0 pp7 phase_load
+xlp8 vdd 0 pp8 phase_load
+xlp9 vdd 0 pp9 phase_load
+xlp10 vdd 0 pp10 phase_load
+xlp11 vdd 0 pp11 phase_load
+xlp12 vdd 0 pp12 phase_load
+xlp13 vdd 0 pp13 phase_load
+xlp14 vdd 0 pp14 phase_load
+xln0 vdd 0 pn0 phase_load
+xln1 vdd 0 pn1 phase_load
+xln2 vdd 0 pn2 phase_load
+xln3 vdd 0 pn3 phase_load
+xln4 vdd 0 pn4 phase_load
+xln5 vdd 0 pn5 phase_load
+xln6 vdd 0 pn6 phase_load
+xln7 vdd 0 pn7 phase_load
+xln8 vdd 0 pn8 phase_load
+xln9 vdd 0 pn9 phase_load
+xln10 vdd 0 pn10 phase_load
+xln11 vdd 0 pn11 phase_load
+xln12 vdd 0 pn12 phase_load
+xln13 vdd 0 pn13 phase_load
+xln14 vdd 0 pn14 phase_load
+
+* saved nodes
+* five phases three stages apart give ten edges a period
+.save v(u) v(vp) v(xvcop.pb) v(xvcop.nb) v(pp0) v(pp3) v(pp6) v(pp9) v(pp12) v(pn0) v(pn3) v(pn6) v(pn9) v(pn12) i(vddp) v(t0) v(t1) v(t2) v(t3) v(t4)
+
+* control
+* KLU with bypass took 0.56 of the time of plain gear on the first-cut cell at tt, with Kv
+* and the saturated frequency within 0.1 %
+.option method=gear klu bypass=1
+.tran 50p 2110n 0 100p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata vco.dat v(u) v(vp) v(xvcop.pb) v(xvcop.nb) v(pp0) v(pp3) v(pp6) v(pp9) v(pp12) v(pn0) v(pn3) v(pn6) v(pn9) v(pn12) i(vddp) v(t0) v(t1) v(t2) v(t3) v(t4)
+rusage elapsed
+.endc
+.end

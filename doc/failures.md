@@ -84,3 +84,56 @@ went in. Blocks are in the order of the signal path.
 - **Loop bench took over 15 minutes.** The transient's print step of 20 ps also set its largest
   time step, so ngspice took at least 86,500 points. The step is 1 ns now, and edges still get
   small steps from the truncation-error control.
+
+## Layout
+
+- **Gate bar shorted a multi-finger switch.** For a gate shorter than 0.26 um with several
+  fingers, the kit's MOSFET generator alternates the poly contacts between the top and the
+  bottom of the device, so a gate strap drawn across the middle of their extent shorted drain,
+  source and gate (LVS reported VDD shorted to ENB). The 0.15 um switches are drawn as single
+  fingers now.
+
+## Common-mode loop
+
+- **CMFB margin read from the wrong loop.** The first cut gave 80.5 deg from a source in series
+  with VCM, which also feeds the cascode replica and the clamps, so that loop gain carried a
+  feed-forward path. A Tian probe between CMO and CMG then gave no margin at all (its phase rose
+  from +27 deg at 1 kHz to +210 deg at 10 MHz), and a 10 mV step at the same place overshot by
+  36 to 37 %. Both came from the nulling resistor XRZ, which ran from the Miller caps to CMO, so
+  the Miller path closed a second loop beside the probe and the step reached CMO through it
+  before the loop answered. XRZ now ends on CMG. The closed circuit is unchanged, because CMO
+  and CMG are one net in norsigma_core, and every common-mode loop now passes through the probe.
+  The probe reads 75.0 to 85.6 deg and the step overshoots by 0.9 to 1.0 % on the extracted
+  frontend (`signoff run signoff/frontend.toml`, tt, ss_cold and ff_hot), and 76.4 to 86.7 deg
+  with 0.3 to 0.4 % on the schematic (`signoff sim signoff/norsigma.toml cmfb`), so no device
+  of the compensation needed a new value.
+
+## VCO, second cut
+
+- **Trim DAC beside the pair.** The first cut added the trim current at PB, beside the V-to-I
+  pair, so a -3 dBFS tone swung most of the pair's own tail: the third harmonic of f_P - f_N
+  was -26 dB, the count difference reached only 9.1 and the ring saturated at 42 MHz (tb/vco.sp
+  on the first-cut cell, tt). The trim DAC is now the pair's split tail, res_high_po between the
+  sources sets Kv, and a fixed current taken out of PB lets the VIN side run at about 1.4 times
+  the ring current.
+- **Short ring devices widen the process spread.** With the ring mirror and starve devices at
+  L=0.5 the PB pole moved near 180 MHz, but code 31 reached only 24.0 MHz at ss (27 C, 1.8 V,
+  res high), outside the trim range. The ring devices are back at L=1.
+- **PB diode out of headroom at ss_cold.** Halving the ring mirror widths for speed left PB at
+  0.58 V at ss_cold, so the pair ran in triode: Kv fell to 73 MHz/V and the ring saturated at
+  32 MHz. The diodes are W/L 4 again and the NB pass device is w=2.
+- **Bad model bin.** pfet_01v8_lvt w=0.55 l=1 fails its Pclm check at ff, so the starve device
+  is l=1.09.
+
+## Loop and its checks
+
+- **Settling count too short at ss_cold.** The sequencer's settling count was cut from 64 to 48
+  clocks to shorten every loop run, because the loop settles within two clocks of the clamp
+  release at tt. At ss_cold and +0.5 FS the ready_settled figure rose from 0.94 to 3.9 % FS,
+  because the pi network's RB pole (about 300 ns) was still settling in the 32-clock window.
+  N_SETTLE stays at 64.
+- **Planted trim fault no longer caught.** With the trim DAC in the tail, the old slip (half the
+  MSB bank) still left the 23 units that ss needs, so vco_trim passed. Wiring the MSB switches to
+  T3 was tried next and dropped: code 31 still reached 29.2 MHz at ss, so the search could land
+  near 25 MHz. The planted fault is now a tail-base pair drawn at half width, which takes the
+  slow corner out of the trim range.

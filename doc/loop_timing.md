@@ -1,30 +1,96 @@
 # Loop run time
 
-The whole-loop transient sets the length of CI, so one run is timed here. The loop bench
-(`tb/loop.sp`) simulates 1.73 us: PD falls at 20 ns, CLAMP releases at 435 ns, READY rises at
-1.076 us, and 64 clocks follow.
+The whole-loop transient sets the length of CI, so its cost and its accuracy are both recorded
+here. The loop bench (`tb/loop.sp`) simulates 1.73 us. PD falls at 20 ns, EN rises two clocks
+later, CLAMP releases at about 435 ns (N_BIAS = 40 clocks), READY rises at about 1.076 us
+(N_SETTLE = 64 clocks) and 64 clocks follow. The same deck serves the overload bench.
 
-## Timed runs
+## Where the time goes
 
-| Run | Options | Timepoints | Newton iterations | Wall time |
+A run is set by the ring edges. Two 15-stage rings at 25 MHz make 1.5 edges a nanosecond, and
+each edge needs several short steps, so a run takes about 20 timepoints and 90 Newton iterations
+per nanosecond. Each iteration evaluates about 1,600 BSIM4 devices (5.5 ms on an idle core, 8 ms
+with eight runs side by side), and that is about 70 % of the time. KLU and bypass were already on in the
+first cut. About a quarter of all timepoints are rejected steps.
+
+## Accuracy check on a slice
+
+Every setting was checked on the same slice: tb/loop.sp at tt, vin = +0.5, code 16, stopped at
+0.75 us, which is 24 clocks after the clamp release. The deck is the one `signoff sim
+signoff/norsigma.toml loop --corner tt --at vin=0.5 --at tstop=0.75u --samples 0` writes, run in
+plain ngspice (one thread) with only its option or clock line edited. `python3
+scripts/loop_slice.py FOLDER` prints the figures: f0 from the common count over the clamped clocks
+from 200 to 430 ns, and the code mean and rms over the 24 clocks from 480 ns. The reference is
+gear with reltol 1e-4 and a 50 ps step. Runs were side by side with up to seven other ngspice
+runs, so CPU times are only comparable within the table.
+
+| Settings | f0 (MHz) | code mean | code rms | timepoints | rejected | iterations | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| reference: gear, reltol 1e-4, 50 ps step | 25.435 | 5.292 | 0.538 | 66,861 | 17,877 | 228,056 | 2,141 |
+| first-cut deck: trap, reltol 1e-3, 1 ns step, pulse clock | 25.362 | 5.250 | 0.661 | 16,448 | 4,443 | 68,848 | 554 |
+| same, trtol 14 | 25.362 | 5.250 | 0.661 | 16,448 | 4,443 | 68,848 | 550 |
+| same, itl4 25 | 25.362 | 5.250 | 0.661 | 16,448 | 4,443 | 68,848 | 685 |
+| same, abstol 1e-10 | 25.290 | 5.250 | 0.661 | 16,502 | 4,489 | 68,678 | 542 |
+| same, reltol 2e-3 | 25.362 | 5.208 | 0.763 | 11,657 | 2,912 | 50,652 | 405 |
+| same, reltol 3e-3 | 25.072 | 5.250 | 0.520 | 9,023 | 1,960 | 41,460 | 393 |
+| first-cut deck with a sine clock | 25.435 | 5.250 | 0.520 | 14,505 | 4,625 | 65,069 | 524 |
+| same, newtrunc | 25.435 | 5.250 | 0.520 | 14,505 | 4,625 | 65,069 | 532 |
+| **taken: sine clock, reltol 1.5e-3** | 25.435 | 5.292 | 0.611 | 11,669 | 3,671 | 55,246 | 441 |
+
+The first-cut deck holds within 0.3 % in f0 and one count in 24 clocks (0.042 code) of the
+reference. trtol and itl4 change nothing, so the steps are not limited by truncation error or by
+Newton failures. A reltol of 2e-3 saves a quarter of the iterations but moves the mean by two
+counts and the rms by 40 %, and 3e-3 moves f0 by 1.4 %, so neither was taken.
+
+A pulse source puts four breakpoints in every clock period, and each one restarts the time step
+from a tenth of the 100 ps ramp. A 100 MHz sine (as from a low-jitter clock generator) has no
+breakpoints and is squared up by the ctrl cell's buffers. It saves 12 % of the timepoints and
+5.5 % of the iterations, and its f0 equals the reference's. With the sine clock a reltol of
+1.5e-3 gives the reference's f0 and code mean exactly, with 20 % fewer iterations than the
+first-cut deck, so the loop deck now runs with both. The code rms of every run lies between
+0.52 and 0.76, because a small numerical difference changes the bit pattern but not its
+average.
+
+The earlier trial of the first-cut deck against the same kind of reference, with four runs side
+by side and its own code window, gave the same picture:
+
+| Settings | f0 (MHz) | code mean | code rms | timepoints | iterations | wall (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| first-cut deck: trap, default reltol, 1 ns step | 25.69 | 5.250 | 0.595 | 16,885 | 70,894 | 660 |
+| gear, default reltol | 25.69 | 5.250 | 0.661 | 26,301 | 106,308 | 987 |
+| gear, reltol 1e-4, 1 ns step | 25.69 | 5.250 | 0.661 | 64,405 | 222,825 | 2,196 |
+| gear, reltol 1e-4, 50 ps step | 25.62 | 5.292 | 0.676 | 65,606 | 222,867 | 2,169 |
+
+## Full runs
+
+| Run | Deck | Timepoints | Iterations | Wall (min) |
 | --- | --- | --- | --- | --- |
-| `signoff sim signoff/norsigma.toml loop --corner tt --at vin=0.5 --samples 0` | SPARSE, 20 ps print step | 29,737 saved | not printed | 39 min 38 s |
-| `signoff sim signoff/norsigma.toml loop --corner tt --at vin=-0.5,0 --samples 0` | KLU, bypass, 1 ns step | 41,691 and 39,270 | 176,973 and 166,061 | 19 min 10 s for both, run side by side |
+| first cut, tt, vin = -0.5 and 0, two side by side | pulse clock, reltol 1e-3, 1.73 us | 41,691 and 39,270 | 176,973 and 166,061 | 19.2 |
+| tt, vin = +0.5 | sine clock, reltol 1e-3, settling count 48 (1.57 us), extracted frontend | 31,777 | 142,577 | 26.9 |
+| ss_cold, vin = +0.5 | same | 29,492 | 128,007 | 22.5 |
+| ff_hot, vin = -0.5 | same | 33,943 | 152,981 | 26.4 |
 
-Both runs used the schematic netlist of norsigma_core (1,597 MOSFETs, `python3
-scripts/netlist_count.py norsigma_core cells/*.spice`), one ngspice thread each, on a machine
-where up to eight other ngspice runs were going at the same time. The first run's print step of
-20 ps also capped the time step, so it spent most of its time on points that no edge needed.
+| tt, vin = 0 | sine clock, reltol 1.5e-3, 1.73 us, extracted frontend, second-cut VCO | 27,090 | 130,307 | 24.4 |
+| ss_cold, vin = -0.5 | same | 26,184 | 120,285 | 22.9 |
+| ff_hot, vin = +0.5 | same | 27,542 | 131,054 | 24.6 |
 
-A 300 ns slice of the same deck (plain ngspice, tt, from the clamp phase) gave the split of the
-time: 64 s of subcircuit expansion before the transient, then 5.5 ms of device evaluation and
-2.6 ms of matrix factoring per Newton iteration with SPARSE. KLU cut the factoring to 0.7 ms,
-and bypass took another quarter off the evaluation.
+Each run of the last six rows was `signoff sim signoff/norsigma.toml loop --corner C --at vin=V
+--samples 0 -j 1` on a copy of the tree, side by side with four to seven other ngspice, Magic
+and KLayout jobs, so their wall times come to 10 to 11 ms an iteration against 5.5 ms on an idle
+core. The final deck takes 26 % fewer iterations than the first cut's for the same 1.73 us, about
+13 core-minutes on an idle core (5.5 ms an iteration and a minute of netlist expansion) against
+the 10 aimed at.
 
-## What it means for CI
+A settling count of 48 clocks in place of 64 was tried in these runs, because the loop settles
+within two clocks of the clamp release at tt. It would have saved 160 ns of every run. At ss_cold
+and +0.5 FS the ready_settled figure rose from 0.94 to 3.9 % FS (limit 3 %): the pi network's
+RB pole (about 300 ns, 30 clocks) is still settling 16 clocks after the release. N_SETTLE stays
+at 64, and the sequencer was not changed.
 
-A loop run costs about 19 minutes of one core, against the 15 minutes budgeted for it.
-A whole `signoff run` has 13 loop transients (three corners at three inputs, and four mismatch
-samples at tt) and three overload transients, so about 300 core-minutes. On 8 cores that is
-about 40 minutes of loop runs, and CI takes longer than the 30 minutes it aims at. The measured
-CI time is recorded in the README with the results.
+## Packing in CI
+
+signoff starts the runs of a configuration in the order of its rows, locked rows first, on all
+cores. The 13 loop runs come first, then the powerdown, trim and short benches, and the three
+overload runs (a row of the project's own) come last and can run almost alone at the end, as
+they did in the first cut. Their cost is the same as a loop run, so the tail is one loop run
+at worst.
