@@ -5,6 +5,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from loop_post import MeasureError, column, environment_number, read_table  # noqa: E402
+
 EDGES_PER_CLOCK_PER_MHZ = 0.3    # ring edges in one 10 ns clock per MHz
 COUNT_LIMIT = 15                 # edges a clock before the count wraps
 SWING_COUNT = 7.07               # count difference of a -3 dBFS tone (FS is 10)
@@ -13,32 +16,6 @@ LEVEL_TOLERANCE = 1e-3           # drive points within 1 mV are one level
 SATURATION_DRIVE = 0.4           # a level at or above this steers the pairs fully
 PHASES = ("0", "3", "6", "9", "12")  # saved phases, three stages apart
 EDGES_PER_PERIOD = 2 * len(PHASES)
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no vector names in the first line")
-    if rows.shape[0] < 2 or rows.shape[1] != len(header):
-        raise MeasureError(f"{path}: {rows.shape[1]} columns for {len(header)} names")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: a value is not a number")
-    return {name.lower(): rows[:, column] for column, name in enumerate(header)}
-
-
-def column(table, name):
-    if name not in table:
-        raise MeasureError(f"no vector {name}")
-    return table[name]
 
 
 def crossings(time, value, level):
@@ -278,16 +255,6 @@ def figures(table, vdd):
         "ivco_ua": current * 1e6,
         "pole_mhz": 1e3 / (2 * np.pi * delay * 1e9),
     }
-
-
-def environment_number(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise MeasureError(f"{name} is not set")
-    try:
-        return float(text)
-    except ValueError as error:
-        raise MeasureError(f"{name} = {text!r} is not a number") from error
 
 
 def main():

@@ -20,40 +20,25 @@ settled.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, in ngspice with the SKY130
-models. Nothing is drawn or extracted yet. Each loop figure comes from
-`signoff sim signoff/norsigma.toml loop --corner C --samples 0` (tt also with `--at vin=...`),
-with the netlist cells/norsigma_core.spice, the trim word at code 16 and the sequencer in Icarus.
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V,
-125 C, res and cap low).
+The figures below come from one whole `bash .ci/run` on a clean clone of commit 41e6cfd, which
+runs `signoff run` on signoff/norsigma.toml and signoff/frontend.toml. The frontend (Gm-C,
+followers and pi network) is drawn and simulated as its extracted netlist (capacitance only) in
+every bench. The other cells are schematic transistors with estimated wire loads for the routes
+between them. Loop runs use the trim word at code 16 and the sequencer in Icarus. The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and
+cap low).
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-| --- | --- | --- | --- | --- | --- |
-| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.47, 0, 0.63 | 0.63, 0, 0.63 | 0.31, 0.16, 0.47 | loop |
-| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0.16 to 0.94 | | | loop |
-| PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop |
-| settle window against final mean, worst vin (% FS) | 3 | 0.31 | 0.94 | 0.47 | loop |
-| VDD current while converting, worst vin (mA) | 1.5 | 0.98 | 0.65 | 1.43 | loop |
-| common VCO frequency in the loop at vin = 0, code 16 (MHz) | | 25.5 | 18.7 | 26.7 | loop |
-| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 1.72 | 0.78 | 0.16 | overload |
-| VDD current in power-down, clock stopped 2 us (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.21 | | 39.8 | powerdown |
-| VCO frequency error after trim, 1.8 V, 27 C (%) | 3 | 0.51 (code 15) | 0.01 (code 25) | 1.26 (code 7) | trim |
-| CMFB phase margin (deg) | 60 min | 80.5 | 85.6 | 74.0 | cmfb |
-| Gm-C DC gain (dB) | 40 min | 47.0 | 46.7 | 45.3 | cmfb |
-| tail margin at 0.83 V input CM (mV) | 50 min | 114 | 129 | 68 | cmfb |
-| thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 72.5 | 73.3 | 71.8 | noise |
-| same from 10 Hz (dB) | | 72.2 | 73.1 | 71.5 | noise |
-| bias start-up, enable and supply ramp (ns) | 300 | 123 | 147 | 110 | startup |
-| quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer |
-| sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic |
+@@TABLE@@
 
-The trim, cmfb, noise, startup and quantizer figures come from
-`signoff sim signoff/norsigma.toml BENCH --samples 0` at all three corners, and the powerdown
-figures at the two corners its rows name. The model, its SNDR
-rows and the agreement row are not built yet. The VCO supply drift with the 27 C code
-(`make vco-drift`, doc/vco_drift.md) is outside its budget, see doc/attempts/vco_supply_drift.md.
+The frontend signs off on its own: `signoff run signoff/frontend.toml` gives SIGNOFF PASS with
+zero DRC errors (Magic and the PDK's KLayout deck), an LVS match and pex, 55,620 um2, and its
+planted layout fault caught. Its picture is doc/frontend_layout.png.
 
-Rows still open are in `signoff/pending`, which CI prints.
+The Python model, its SNDR rows, the agreement bench, the production trim script and the
+sequencer's OpenROAD flow are not built yet. The VCO supply drift, the ff_hot VCO linearity and
+the other open items are listed in `signoff/pending`, which CI prints. Records outside CI:
+doc/loop_timing.md (run cost and the accuracy check), doc/loop_extremes.md (the loop at
++/-0.9 FS), doc/crossed_corners.md, doc/mismatch.md and doc/vco_drift.md.
 
 ## Pins
 
@@ -74,27 +59,30 @@ full scale (0.6 V differential peak) gives a mean code of 10 x vin.
 ## Getting started
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`),
-with ngspice 45, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Two commands do the rest
-on a fresh machine:
+with ngspice 45, Icarus Verilog, Magic and the SKY130 PDK under `$PDK_ROOT`. Two commands do the
+rest on a fresh machine:
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the sequencer and runs the whole loop at tt with vin = +0.5, printing its figures |
-| `make test` | runs the Python tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make` | installs the Python packages, builds the sequencer and the frontend GDS, and runs the whole loop at tt with vin = +0.5, printing its figures |
+| `make test` | installs the Python packages, runs the Python tests, builds the frontend GDS, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`bash .ci/run` installs the Python packages from `requirements.txt` and runs `make test`, as CI
-does. One whole `bash .ci/run` on a clean clone of commit be9e62c took 55 min 54 s on 8 cores,
-because each loop transient takes about 19 core-minutes (doc/loop_timing.md). Only a `SIGNOFF PASS` verdict is a sign-off. `SIGNOFF OPEN` means that every failing row is
-on the pending list, which is the state of this first cut.
+Other targets, outside CI: `make layout` (build/gds/frontend.gds from layout/frontend.tcl),
+`make layout-png`, `make loop-extremes`, `make mismatch`, `make crossed` and `make vco-drift`.
+
+`bash .ci/run` installs what it uses and runs `make test`, as CI does. @@CITIME@@ Only a
+`SIGNOFF PASS` verdict is a sign-off. `SIGNOFF OPEN` means that every failing row is on the
+pending list.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit a block, norsigma_core.spice wires them |
+| layout/ | the frontend's Magic Tcl script |
 | rtl/ | the sequencer |
-| tb/ | ngspice benches, their measurement scripts and the sequencer's Icarus bench |
-| scripts/ | netlist counting and the VCO drift sweep |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| tb/ | ngspice benches, their measurement scripts, the sequencer's Icarus bench, and the mismatch and crossed-corner configurations |
+| scripts/ | netlist counting, the VCO drift sweep, the loop slice check, the mismatch and crossed-corner summaries, the layout picture |
+| signoff/ | the two configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest files, test inputs in cases/, planted faults in faults/ |
 | doc/ | design review, failures met, timing and sweep records |
