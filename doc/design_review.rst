@@ -173,8 +173,9 @@ the three locked corners in that order.
        stuck in its zero state passed.
      - A case counts as started only once VBN and VBV are within 2 % of their final values and
        both unit currents (bench replicas) within 10 % of the DC solution at that corner. With
-       the start-up devices disabled the bench gives 780 ns at tt and the row fails. Start-up
-       133 / 258 / 179 ns.
+       the start-up devices disabled the bench gives 780 ns at tt and the row fails. The VCOs
+       are held disabled in this bench, because a running ring has no DC solution. Start-up
+       212 / 274 / 187 ns.
      - startup bench (bias_startup at every corner)
    * - FC4
      - The loop deck ran the default reltol, while a VCO deck moved by over 10 % with it.
@@ -192,10 +193,12 @@ the three locked corners in that order.
    * - FC6
      - A loop run cost 19 core-minutes and CI took 99 minutes on 8 cores.
      - A sine clock (no breakpoints) and reltol 1.5e-3, checked on the slice. A run takes
-       131,000 iterations at tt against 177,000, about 22 minutes with seven other runs side by
-       side. A settling count of 48 clocks was tried and reverted, because the ready_settled
-       window at ss_cold then fell inside the pi network's RB settling (3.9 % FS).
-     - doc/loop_timing.md; the measured CI time in the README
+       131,000 iterations at tt against 177,000, about 13 core-minutes on an idle core and 25
+       minutes with eight side by side. A whole ``.ci/run`` took 73 min 51 s, so CI is still
+       over its aim and listed. A settling count of 48 clocks was tried and reverted, because
+       the ready_settled window at ss_cold then fell inside the pi network's RB settling
+       (3.9 % FS).
+     - doc/loop_timing.md; the measured CI time in the README; signoff/pending (ci_time)
    * - 4 (second review)
      - A floating node in power-down drifts over milliseconds.
      - The powerdown bench solves the DC operating point with PD high and the clock stopped low

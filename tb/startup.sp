@@ -27,9 +27,11 @@ vlow low 0 0
 xbias vdd 0 vrefp vrefn en enb vcm vbn vbv bias
 
 * loads: clamped frontend on VBN, both VCOs on VBV
+* The VCOs are held disabled: a running ring has no operating point, so with them enabled the
+* DC solution below failed at ss_cold. Their tail and trim gates load VBV the same either way.
 xfe vdd 0 vcm vbn en enb clamp clampb sp sn vp vn cmc cmc frontend
-xvcop vdd 0 vcm vbv en enb vp low low low low vdd pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 vco
-xvcon vdd 0 vcm vbv en enb vn low low low low vdd pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 vco
+xvcop vdd 0 vcm vbv low vdd vp low low low low vdd pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 vco
+xvcon vdd 0 vcm vbv low vdd vn low low low low vdd pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 vco
 
 * unit current replicas
 * One unit device on each bias line, drain at VDD, reads the unit current that the line sets.
@@ -39,6 +41,10 @@ vunitn vdd unitn 0
 xunitn unitn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vunitv vdd unitv 0
 xunitv unitv vbv 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The bias loop also has a DC solution with no current, so the solver starts in the running
+* state. The transient starts from a dead supply and is not helped by this.
+.nodeset v(vbn)=0.8 v(vbv)=0.7
 
 * saved nodes
 .save v(vbn) v(vbv) v(en) v(vdd) i(vunitn) i(vunitv)

@@ -135,5 +135,13 @@ went in. Blocks are in the order of the signal path.
 - **Planted trim fault no longer caught.** With the trim DAC in the tail, the old slip (half the
   MSB bank) still left the 23 units that ss needs, so vco_trim passed. Wiring the MSB switches to
   T3 was tried next and dropped: code 31 still reached 29.2 MHz at ss, so the search could land
-  near 25 MHz. The planted fault is now a tail-base pair drawn at half width, which takes the
-  slow corner out of the trim range.
+  near 25 MHz. A tail-base pair at half width failed at ss_cold as meant (17.4 MHz at code 31),
+  but at tt it stopped the ring at code 0, and a bench that cannot measure is an error rather
+  than a catch. The planted fault is now the tail-base pair at twice its width, which runs the
+  fast corner too fast at every code.
+- **Start-up reference that did not converge.** The start-up bench judges the bias against its
+  DC solution. With both VCO rings enabled, the operating point failed at tt and ss_cold on the
+  extracted frontend (gmin and source stepping both failed) and ngspice fell back to a
+  transient solution near zero current, so start_ns read 780 ns. A running ring has no
+  operating point. The bench now holds the VCOs disabled, whose tail and trim gates load VBV the
+  same, and starts the solver from the running state of the bias loop.

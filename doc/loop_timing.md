@@ -91,6 +91,8 @@ at 64, and the sequencer was not changed.
 
 signoff starts the runs of a configuration in the order of its rows, locked rows first, on all
 cores. The 13 loop runs come first, then the powerdown, trim and short benches, and the three
-overload runs (a row of the project's own) come last and can run almost alone at the end, as
-they did in the first cut. Their cost is the same as a loop run, so the tail is one loop run
-at worst.
+overload runs (a row of the project's own) come after them. In the clean-clone run of commit
+41e6cfd on 8 cores the first eight loop runs took about 26 minutes side by side, the spec group
+took 69 minutes and the whole `.ci/run` 73 min 51 s, so a loop-deck run there costs about
+25 minutes of wall time. The trim bench, a gear run at reltol 1e-4 with a 50 ps step for each of
+about seven codes, takes about 20 minutes a corner beside the loop runs.
