@@ -56,7 +56,7 @@ cap low).
 | sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic |
 
 The start-up figures come from `signoff sim signoff/norsigma.toml startup --corner C` on commit
-@@FIXCOMMIT@@. In the CI run above the bench's DC solution failed to converge at tt and ss_cold
+a3cb7bc. In the CI run above the bench's DC solution failed to converge at tt and ss_cold
 with both VCO rings running, and the bench now holds the VCOs disabled for it (doc/failures.md).
 The CMFB figures are those of the extracted frontend (both configurations run the same deck).
 

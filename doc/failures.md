@@ -138,7 +138,7 @@ went in. Blocks are in the order of the signal path.
   near 25 MHz. A tail-base pair at half width failed at ss_cold as meant (17.4 MHz at code 31),
   but at tt it stopped the ring at code 0, and a bench that cannot measure is an error rather
   than a catch. The planted fault is now the tail-base pair at twice its width, which runs the
-  fast corner too fast at every code.
+  ring above 38 MHz even at code 0 (trim bench at tt and ss_cold, 55 to 78 % off).
 - **Start-up reference that did not converge.** The start-up bench judges the bias against its
   DC solution. With both VCO rings enabled, the operating point failed at tt and ss_cold on the
   extracted frontend (gmin and source stepping both failed) and ngspice fell back to a
