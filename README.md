@@ -68,7 +68,8 @@ The Python model, its SNDR rows, the agreement bench, the production trim script
 sequencer's OpenROAD flow are not built yet. The VCO supply drift, the ff_hot VCO linearity and
 the other open items are listed in `signoff/pending`, which CI prints. Records outside CI:
 doc/loop_timing.md (run cost and the accuracy check), doc/loop_extremes.md (the loop at
-+/-0.9 FS), doc/crossed_corners.md, doc/mismatch.md and doc/vco_drift.md.
++/-0.9 FS), doc/crossed_corners.md, doc/mismatch.md and doc/vco_drift.md (still the first-cut
+cell, not rerun on the second).
 
 ## Pins
 
