@@ -61,6 +61,34 @@ by side and its own code window, gave the same picture:
 | gear, reltol 1e-4, 1 ns step | 25.69 | 5.250 | 0.661 | 64,405 | 222,825 | 2,196 |
 | gear, reltol 1e-4, 50 ps step | 25.62 | 5.292 | 0.676 | 65,606 | 222,867 | 2,169 |
 
+## The event-driven sequencer and the truncation tolerance
+
+The loop deck runs the sequencer through d_cosim with its two bridges. When a deck holds any
+XSPICE event-driven instance, ngspice lowers the truncation tolerance trtol from 7 to 1, and
+`.option trtol` does not override it (a `trtol=30` run gave the same 25,258 iterations as the
+deck itself over 0.4 us). The shell variable xtrtol does. A 0.4 us slice with the sequencer and
+bridges replaced by sources took 9,855 iterations against 25,258, and a lone adc_bridge on PD
+was enough to bring back the fine steps, so most of the loop's timepoints come from this rule.
+
+It guards the result. The same 0.75 us slice as above (tt, vin = +0.5, code 16), run with
+`set xtrtol=N` in the folder's .spiceinit, gave:
+
+| Settings | f0, 300 to 430 ns (MHz) | code mean | code rms | timepoints | iterations | wall (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| reference: gear, reltol 1e-4, 50 ps step | 24.615 | 5.292 | 0.735 | 56,554 | 193,206 | 863 |
+| loop deck (trtol 1 under XSPICE) | 24.872 | 5.333 | 0.745 | 11,087 | 53,310 | 213 |
+| loop deck, xtrtol 3 | 19.203 (200 to 430 ns) | 5.208 | 1.581 | 4,608 | 37,144 | 145 |
+| loop deck, xtrtol 7 | 12.029 (200 to 430 ns) | 4.792 | 2.217 | 2,204 | 24,333 | 88 |
+
+With a looser tolerance the TSPC sampling flip-flops miss ring edges and the common count falls
+to half, so the deck keeps ngspice's own rule. These runs used the second-cut VCO with the drawn
+frontend, whose rings start near 217 ns, so the f0 window of `scripts/loop_slice.py` (200 to
+430 ns) now holds the start of the ring. Over 300 to 430 ns (13 clocks, where one edge is about
+1 %) the loop deck reads 1.0 % above the reference, and its code mean is one count in 24 clocks
+above it. Each deck was written by `signoff sim signoff/norsigma.toml loop --corner tt --at
+vin=0 --samples 0 -j 1` and edited by hand (vin, tstop, options), then run with `ngspice -b`
+beside four to seven other jobs.
+
 ## Full runs
 
 | Run | Deck | Timepoints | Iterations | Wall (min) |
@@ -73,13 +101,16 @@ by side and its own code window, gave the same picture:
 | tt, vin = 0 | sine clock, reltol 1.5e-3, 1.73 us, extracted frontend, second-cut VCO | 27,090 | 130,307 | 24.4 |
 | ss_cold, vin = -0.5 | same | 26,184 | 120,285 | 22.9 |
 | ff_hot, vin = +0.5 | same | 27,542 | 131,054 | 24.6 |
+| tt, vin = 0, on a later day | same | 27,090 | 130,307 | 7.7 |
 
-Each run of the last six rows was `signoff sim signoff/norsigma.toml loop --corner C --at vin=V
+Each run of the six rows before the last was `signoff sim signoff/norsigma.toml loop --corner C --at vin=V
 --samples 0 -j 1` on a copy of the tree, side by side with four to seven other ngspice, Magic
 and KLayout jobs, so their wall times come to 10 to 11 ms an iteration against 5.5 ms on an idle
 core. The final deck takes 26 % fewer iterations than the first cut's for the same 1.73 us, about
 13 core-minutes on an idle core (5.5 ms an iteration and a minute of netlist expansion) against
-the 10 aimed at.
+the 10 aimed at. The last row is the same run on a later day beside five other single-thread
+jobs, at 3.6 ms an iteration: the wall time of a loop run moves by a factor of three with the
+load on the host, and the iteration count is the figure to compare.
 
 A settling count of 48 clocks in place of 64 was tried in these runs, because the loop settles
 within two clocks of the clamp release at tt. It would have saved 160 ns of every run. At ss_cold
@@ -94,5 +125,7 @@ cores. The 13 loop runs come first, then the powerdown, trim and short benches, 
 overload runs (a row of the project's own) come after them. In the clean-clone run of commit
 41e6cfd on 8 cores the first eight loop runs took about 26 minutes side by side, the spec group
 took 69 minutes and the whole `.ci/run` 73 min 51 s, so a loop-deck run there costs about
-25 minutes of wall time. The trim bench, a gear run at reltol 1e-4 with a 50 ps step for each of
-about seven codes, takes about 20 minutes a corner beside the loop runs.
+25 minutes of wall time. The trim bench then ran a gear search of about seven codes, about
+20 minutes a corner beside the loop runs; it now runs two to four short trap runs, 23 to 34 s of
+CPU a corner alone (doc/trim_timing.md). The two configurations in signoff/ now run side by side
+(`make signoff`), so the frontend's DRC, LVS and extraction overlap the loop runs.
