@@ -181,8 +181,12 @@ the three locked corners in that order.
      - The loop deck ran the default reltol, while a VCO deck moved by over 10 % with it.
      - None needed: on a 0.75 us slice at tt the landed deck agreed with gear at reltol 1e-4
        and 50 ps within 0.3 % in f0 and one count in 24 clocks. The new setting (sine clock,
-       reltol 1.5e-3) gives the reference's f0 and mean exactly.
-     - slice table in doc/loop_timing.md (``scripts/loop_slice.py``)
+       reltol 1.5e-3) gave the reference's f0 and mean exactly, and with the second-cut VCO and
+       the drawn frontend it reads 1.0 % above the reference in f0 (about one edge over the
+       13 settled clamped clocks) and one count in 24 clocks in the mean. ngspice runs any deck
+       with an event-driven instance at trtol 1; with xtrtol 3 or 7 the sampling flip-flops
+       missed ring edges (f0 19.2 and 12.0 MHz), so that rule stays.
+     - slice tables in doc/loop_timing.md (``scripts/loop_slice.py``)
    * - FC5
      - The CMFB margin came from a source in series with VCM, a path with feed-forward.
      - A Tian probe between CMO and CMG, brought out as two pins and joined in norsigma_core,
