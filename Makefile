@@ -34,26 +34,11 @@ loop-extremes: build layout
 pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side: the short ones write a log that is printed after the
-# last one, which prints as it goes.
 signoff: build layout
-	@mkdir -p build/logs; \
-	set -- $(CONFIGS); last=$$(eval echo \$${$$#}); status=0; \
-	for config in "$$@"; do \
-	  [ "$$config" = "$$last" ] && continue; \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; \
-	echo "== signoff run $$last"; \
-	signoff run $$last || status=1; \
-	wait; \
-	for config in "$$@"; do \
-	  [ "$$config" = "$$last" ] && continue; \
-	  name=$$(basename $$config .toml); \
-	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
-	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	done; \
-	exit $$status
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 # frontend GDS from its Magic script (about 5 s, so it is always rebuilt)
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -127,5 +127,5 @@ overload runs (a row of the project's own) come after them. In the clean-clone r
 took 69 minutes and the whole `.ci/run` 73 min 51 s, so a loop-deck run there costs about
 25 minutes of wall time. The trim bench then ran a gear search of about seven codes, about
 20 minutes a corner beside the loop runs; it now runs two to four short trap runs, 23 to 34 s of
-CPU a corner alone (doc/trim_timing.md). The two configurations in signoff/ now run side by side
-(`make signoff`), so the frontend's DRC, LVS and extraction overlap the loop runs.
+CPU a corner alone (doc/trim_timing.md). The frontend's configuration (DRC, LVS, extraction and
+the cmfb bench at three corners) takes about 10 s.
