@@ -93,10 +93,17 @@ def collect(outs, corners, rows, benches):
     return results
 
 
-def number(value):
+def number(value, row=None):
+    """Four significant digits, and more for a missed value that would otherwise print as
+    its limit (28.754 against at most 28.75)."""
     if value is None:
         return "none"
-    return f"{value:.4g}"
+    text = f"{value:.4g}"
+    digits = 4
+    while row is not None and judge(value, row) == "missed" and judge(float(text), row) != "missed" and digits < 12:
+        digits += 1
+        text = f"{value:.{digits}g}"
+    return text
 
 
 def document(corners, rows, results, commands):
@@ -125,7 +132,7 @@ def document(corners, rows, results, commands):
             continue
         cells = []
         for corner, value, status in results[row["name"]]:
-            text = number(value)
+            text = number(value, row)
             if status in ("missed", "no value"):
                 text += " MISSED" if status == "missed" else " (no value)"
                 misses.append((row, corner, value, status))
@@ -138,7 +145,7 @@ def document(corners, rows, results, commands):
         if status == "no value":
             lines.append(f"- {row['name']} at {corner}: the run gave no value.")
         else:
-            lines.append(f"- {row['name']} at {corner}: {number(value)} against {limit_text(row)}.")
+            lines.append(f"- {row['name']} at {corner}: {number(value, row)} against {limit_text(row)}.")
     skipped = sorted({row["figure"].split(".", 1)[0] for row in rows if row["name"] not in results})
     if skipped:
         lines += ["", "## Not run", "", "These benches have rows here but did not run: " + ", ".join(skipped) + "."]

@@ -1,87 +1,19 @@
 #!/usr/bin/env python3
 """Power-down supply current: the transient after PD rises, and the DC solutions with the clock stopped."""
 import os
-import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice_run  # noqa: E402
+from spice_run import SpiceError, read_figures, simulate  # noqa: E402
 
 TRAN_DECK = "tb/powerdown.sp"
 OP_DECK = "tb/powerdown_op.sp"
 LEVEL_MARGIN = 0.1
 
 
-class PowerdownError(Exception):
+class PowerdownError(SpiceError):
     pass
-
-
-INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
-
-
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
-
-
-def subcircuits(text):
-    return {found.group(1).lower() for found in map(SUBCKT.match, text.splitlines()) if found}
-
-
-def without(text, names):
-    """The lines of text less its includes and the subcircuits named in names."""
-    kept, skipping = [], False
-    for line in text.splitlines():
-        stripped = line.strip().lower()
-        found = SUBCKT.match(line.strip())
-        if found and found.group(1).lower() in names:
-            skipping = True
-        if not skipping and not stripped.startswith(".include"):
-            kept.append(line)
-        if skipping and stripped.startswith(".ends"):
-            skipping = False
-    return kept
-
-
-def expand(deck, root, header, netlist, params=None, supplied=()):
-    """Run copy of a deck: the corner's header and cells after the title line.
-
-    Files that the deck includes from the project (the levels above the cells) are copied in
-    without their own includes and without the subcircuits in supplied, which the netlist
-    holds. Each name in params sets that .param line to a new value.
-    """
-    lines = deck.splitlines()
-    if not lines or not lines[0].strip():
-        raise PowerdownError("the deck has no title line")
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        found = INCLUDE.match(line.strip())
-        if found:
-            path = os.path.join(root, found.group(1))
-            try:
-                with open(path) as handle:
-                    text = handle.read()
-            except OSError as missing:
-                raise PowerdownError(f"cannot read {path}: {missing}")
-            out += without(text, set(supplied))
-            continue
-        for name, value in (params or {}).items():
-            if re.match(rf"^\.param\s+{re.escape(name)}\s*=", line.strip(), re.IGNORECASE):
-                line = f".param {name}={value}"
-        out.append(line.replace("$ROOT", root))
-        if line.strip().lower() == ".control":
-            out.append("set num_threads=1")
-    return "\n".join(out) + "\n"
-
-
-def read_figures(log, names):
-    """The value printed as 'name = number' for each name, exactly once each."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise PowerdownError(f"no single {name} figure in the ngspice output")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise PowerdownError(f"unreadable {name} figure {found[0]!r}")
-    return values
 
 
 def check_op(figures, vdd, clock_high):
@@ -105,39 +37,11 @@ def worst(currents):
     return name, currents[name]
 
 
-def simulate(deck_path, name, workdir, root, header, netlist, params=None):
-    try:
-        with open(os.path.join(root, deck_path)) as handle:
-            deck = handle.read()
-    except OSError as missing:
-        raise PowerdownError(f"cannot read {deck_path}: {missing}")
-    try:
-        with open(netlist) as handle:
-            supplied = subcircuits(handle.read())
-    except OSError as missing:
-        raise PowerdownError(f"cannot read the netlist {netlist}: {missing}")
-    path = os.path.join(workdir, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(expand(deck, root, header, netlist, params, supplied))
-    run = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0:
-        raise PowerdownError(f"ngspice failed in {name} (exit {run.returncode})")
-    if re.search(r"^\s*Error", log, re.MULTILINE):
-        raise PowerdownError(f"ngspice reported an error in {name}")
-    return log
-
-
 def main():
     try:
-        workdir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"powerdown: environment not set: {missing}", file=sys.stderr)
+        workdir, header, netlist, vdd = spice_run.environment()
+    except SpiceError as missing:
+        print(f"powerdown: {missing}", file=sys.stderr)
         return 2
     root = os.getcwd()
     op_names = ["idd_op_ua", "op_converged", "op_clk_v", "op_en_v", "op_clamp_v"]
@@ -155,7 +59,7 @@ def main():
         log = simulate(TRAN_DECK, "tran", workdir, root, header, netlist)
         currents["idd_tran_ua"] = read_figures(log, ["idd_tran_ua"])["idd_tran_ua"]
         name, largest = worst(currents)
-    except PowerdownError as failure:
+    except SpiceError as failure:
         print(f"powerdown: {failure}", file=sys.stderr)
         return 1
     for key, value in currents.items():

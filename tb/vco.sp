@@ -1,11 +1,9 @@
 VCO transfer: two VCOs driven in opposite directions about VCM, DC sweep, step and saturation
 
 * parameters
-* 27 C trim code of each process, from the trim search (search_code in tb/trim.py) on bias and
-* vco at 1.8 V and 27 C with the process's res and cap, as scripts/vco_drift.py runs it. A deck
-* cannot read the process, so the code follows the supply, which is 1.62 V only at ss_cold and
-* 1.98 V only at ff_hot among the locked corners. trim_code and f0_mhz show a wrong code.
-.param code={vdd < 1.7 ? 23 : (vdd > 1.9 ? 9 : 16)}
+* tb/vco.py sets the 27 C trim code of the corner's process. The placeholder stops a run of the
+* deck as it stands.
+.param code={code_of_process}
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4) - 2*floor(code/8)}

@@ -101,16 +101,25 @@ def harmonics(coefficients, amplitude):
 def third_harmonic_db(points, swing_hz):
     """Third harmonic of f_P - f_N relative to the fundamental at a fundamental of swing_hz.
 
-    The fit takes the levels whose difference stays within 1.25 times the swing.
+    The difference at zero drive is the offset of the two rings' free-running frequencies. An
+    odd fit would read it as curvature, so it is taken out first. The fit then takes the
+    levels whose difference stays within 1.25 times the swing.
     """
-    used = [(u, fp - fn) for u, fp, fn in points if abs(fp - fn) <= 1.25 * swing_hz and u < SATURATION_DRIVE]
+    f0_p, f0_n = at_drive(points, 0.0)
+    offset = f0_p - f0_n
+    used = [(u, fp - fn - offset) for u, fp, fn in points
+            if abs(fp - fn - offset) <= 1.25 * swing_hz and u < SATURATION_DRIVE]
     coefficients = odd_fit([u for u, _ in used], [d for _, d in used])
     if not coefficients[0] > 0:
         raise MeasureError("f_P - f_N does not rise with the drive")
-    # amplitude whose fundamental is the swing, by bisection on a monotonic first harmonic
-    low, high = 0.0, max(abs(u) for u, _ in used) * 2
-    if harmonics(coefficients, high)[0] < swing_hz:
+
+    # Beyond the last level the fit can turn over, so the amplitude is the first one on a grid
+    # whose fundamental reaches the swing, refined by bisection below it.
+    grid = np.linspace(0.0, 2 * max(abs(u) for u, _ in used), 201)
+    reached = [amplitude for amplitude in grid if harmonics(coefficients, amplitude)[0] >= swing_hz]
+    if not reached:
         raise MeasureError("the fit does not reach the swing")
+    low, high = reached[0] - grid[1], reached[0]
     for _ in range(60):
         middle = (low + high) / 2
         if harmonics(coefficients, middle)[0] < swing_hz:
@@ -257,20 +266,28 @@ def figures(table, vdd):
     }
 
 
+def measure(folder, vdd):
+    """Figures of the table in folder, with each level's frequencies on stderr."""
+    table = read_table(os.path.join(folder, "vco.dat"))
+    results = figures(table, vdd)
+    for u, fp, fn in sweep(table, vdd):
+        print(f"level {u * 1e3:+6.0f} mV: f_P {fp / 1e6:7.3f} MHz, f_N {fn / 1e6:7.3f} MHz", file=sys.stderr)
+    return results
+
+
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+
+
 def main():
     try:
         vdd = environment_number("SIGNOFF_VDD")
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        table = read_table(os.path.join(folder, "vco.dat"))
-        results = figures(table, vdd)
-        for u, fp, fn in sweep(table, vdd):
-            print(f"level {u * 1e3:+6.0f} mV: f_P {fp / 1e6:7.3f} MHz, f_N {fn / 1e6:7.3f} MHz",
-                  file=sys.stderr)
+        results = measure(os.environ.get("SIGNOFF_DIR", "."), vdd)
     except MeasureError as failure:
         print(f"vco_post: {failure}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(results)
     return 0
 
 

@@ -162,6 +162,17 @@ def test_collect_marks_misses_and_missing_values(tmp_path):
     assert "did not run: startup." in text
 
 
+@pytest.mark.parametrize("value, shown", [(28.754, "28.754"), (28.7504, "28.7504"), (28.7449, "28.74"),
+                                          (21.2496, "21.2496"), (21.2551, "21.26"), (19.54, "19.54")])
+def test_missed_value_never_prints_as_its_limit(value, shown):
+    row = {"name": "vco_f0", "figure": "vco.f0_mhz", "min": 21.25, "max": 28.75, "unit": "MHz"}
+    assert crossed_corners.number(value, row) == shown
+    corners = [{"name": "slow", "process": "ss", "temp": -40, "vdd": 1.62}]
+    status = crossed_corners.judge(value, row)
+    text = crossed_corners.document(corners, [row], {"vco_f0": [("slow", value, status)]}, ["make crossed"])
+    assert f"| {shown}{' MISSED' if status == 'missed' else ''} |" in text
+
+
 def test_collect_fails_without_runs_or_on_stray_folder(tmp_path):
     out = str(tmp_path)
     with pytest.raises(bench_logs.LogError):

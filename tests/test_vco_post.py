@@ -28,13 +28,14 @@ def phase_columns(time, frequency, prefix):
             for k in (0, 3, 6, 9, 12)}
 
 
-def synthetic(transfer=None, tau_pb=1e-9, tau_nb=0.5e-9, current=60e-6, code=22):
+def synthetic(transfer=None, tau_pb=1e-9, tau_nb=0.5e-9, current=60e-6, code=22, transfer_n=None):
     """A bench table for two VCOs whose frequency follows transfer(VIN - VCM) at once.
 
-    PB and NB follow each level with time constants tau_pb and tau_nb, and VP follows the
-    drive at once.
+    VCO N follows transfer_n where one is given. PB and NB follow each level with time
+    constants tau_pb and tau_nb, and VP follows the drive at once.
     """
     transfer = transfer or linear()
+    transfer_n = transfer_n or transfer
     ends = np.cumsum([duration for _, duration in SCHEDULE])
     time = np.arange(0, ends[-1], STEP)
     index = np.searchsorted(ends, time, side="right")
@@ -42,7 +43,7 @@ def synthetic(transfer=None, tau_pb=1e-9, tau_nb=0.5e-9, current=60e-6, code=22)
     starts = np.concatenate([[0.0], ends[:-1]])[np.minimum(index, len(SCHEDULE) - 1)]
     table = {"time": time, "v(u)": drive, "v(vp)": 0.9 + drive}
     table.update(phase_columns(time, transfer(drive), "pp"))
-    table.update(phase_columns(time, transfer(-drive), "pn"))
+    table.update(phase_columns(time, transfer_n(-drive), "pn"))
     previous = np.array([0.0] + [value for value, _ in SCHEDULE[:-1]])[np.minimum(index, len(SCHEDULE) - 1)]
     for name, tau, gain in (("v(xvcop.pb)", tau_pb, -0.5), ("v(xvcop.nb)", tau_nb, 0.5)):
         settled = 1 - np.exp(-(time - starts) / tau)
@@ -78,6 +79,40 @@ def test_cubic_vco_gives_its_third_harmonic():
     expected = 20 * np.log10(abs(0.5 * k3 * amplitude ** 3) / SWING)
     assert figures["h3_db"] == pytest.approx(expected, abs=0.5)
     assert -45 < expected < -30
+
+
+def test_free_running_offset_leaves_the_third_harmonic():
+    # rings 4 MHz apart at zero drive, as mismatch puts them; the offset is not curvature
+    k1, k3 = 140e6, -1.2e9
+    figures = vco_post.figures(synthetic(lambda u: 27e6 + k1 * u + k3 * u ** 3,
+                                         transfer_n=lambda u: 23e6 + k1 * u + k3 * u ** 3), VDD)
+    roots = np.roots([1.5 * k3, 0, 2 * k1, -SWING])
+    amplitude = min(r.real for r in roots if abs(r.imag) < 1e-9 and r.real > 0)
+    expected = 20 * np.log10(abs(0.5 * k3 * amplitude ** 3) / SWING)
+    assert figures["h3_db"] == pytest.approx(expected, abs=0.5)
+    assert figures["f0_p_mhz"] == pytest.approx(27.0, rel=2e-3)
+    assert figures["f0_n_mhz"] == pytest.approx(23.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("offset", [0.0, 4e6, -4e6])
+def test_fit_that_turns_over_past_the_levels(offset):
+    # f_P - f_N = a1 u + a3 u^3 + a5 u^5, whose fundamental peaks near 0.14 V and falls below
+    # the swing again by 0.18 V, twice the largest level
+    a1, a3, a5 = 2.913e8, 2.603e9, -3.523e11
+    points = [(0.0, 25e6 + offset / 2, 25e6 - offset / 2)]
+    for u in (-0.09, -0.06, -0.03, 0.03, 0.06, 0.09):
+        difference = a1 * u + a3 * u ** 3 + a5 * u ** 5
+        points.append((u, 25e6 + (offset + difference) / 2, 25e6 - (offset + difference) / 2))
+    roots = np.roots([0.625 * a5, 0, 0.75 * a3, 0, a1, -SWING])
+    amplitude = min(r.real for r in roots if abs(r.imag) < 1e-9 and r.real > 0)
+    expected = 20 * np.log10(abs(0.25 * a3 * amplitude ** 3 + 0.3125 * a5 * amplitude ** 5) / SWING)
+    assert vco_post.third_harmonic_db(points, SWING) == pytest.approx(expected, abs=1e-6)
+
+
+def test_third_harmonic_needs_the_zero_level():
+    points = [(u, 25e6 + 70e6 * u, 25e6 - 70e6 * u) for u in (-0.09, -0.06, -0.03, 0.03, 0.06, 0.09)]
+    with pytest.raises(vco_post.MeasureError):
+        vco_post.third_harmonic_db(points, SWING)
 
 
 def test_swapped_vcos_fail():

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""VCO transfer bench: tb/vco.sp with the 27 C trim code of the corner's process."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice_run  # noqa: E402
+import vco_post  # noqa: E402
+from loop_post import MeasureError  # noqa: E402
+from spice_run import SpiceError  # noqa: E402
+
+DECK = "tb/vco.sp"
+
+# 27 C code of each process, from the trim search (search_code in tb/trim.py) on bias and vco
+# at 1.8 V and 27 C with the process's res and cap, as scripts/vco_drift.py runs it
+CODES = {"tt": 16, "ss": 23, "ff": 9}
+
+
+def process_code(process):
+    """Trim code of a process. A process with no code fails, because any other code would give
+    figures that look right and are not."""
+    if process not in CODES:
+        raise SpiceError(f"no 27 C trim code for process {process!r} (known: {', '.join(sorted(CODES))})")
+    return CODES[process]
+
+
+def run(workdir, root, header, netlist, vdd, process):
+    code = process_code(process)
+
+    # a table left by an earlier run must not stand in for this one
+    table = os.path.join(workdir, "vco.dat")
+    if os.path.exists(table):
+        os.remove(table)
+
+    spice_run.simulate(DECK, "vco", workdir, root, header, netlist, {"code": code})
+    results = vco_post.measure(workdir, vdd)
+    if results["trim_code"] != code:
+        raise SpiceError(f"the trim pins read code {results['trim_code']:.0f}, not {code}")
+    return results
+
+
+def main():
+    try:
+        workdir, header, netlist, vdd = spice_run.environment()
+        process = os.environ.get("SIGNOFF_PROCESS")
+        if not process:
+            raise SpiceError("environment not set: 'SIGNOFF_PROCESS'")
+    except SpiceError as missing:
+        print(f"vco: {missing}", file=sys.stderr)
+        return 2
+    try:
+        results = run(workdir, os.getcwd(), header, netlist, vdd, process)
+    except (SpiceError, MeasureError) as failure:
+        print(f"vco: {failure}", file=sys.stderr)
+        return 1
+    vco_post.print_figures(results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,138 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import spice_run  # noqa: E402
+import vco  # noqa: E402
+from test_vco_post import synthetic  # noqa: E402
+
+
+def deck():
+    with open(os.path.join(ROOT, vco.DECK)) as handle:
+        return handle.read()
+
+
+# code table
+
+@pytest.mark.parametrize("process, code", [("ss", 23), ("tt", 16), ("ff", 9)])
+def test_code_of_each_process(process, code):
+    assert vco.process_code(process) == code
+
+
+@pytest.mark.parametrize("process", ["nokit", "sf", "TT", ""])
+def test_unknown_process_fails(process):
+    with pytest.raises(spice_run.SpiceError, match="no 27 C trim code"):
+        vco.process_code(process)
+
+
+# deck
+
+def test_deck_takes_the_code():
+    lines = spice_run.expand(deck(), ROOT, "/h/header.spice", "/h/cells.spice", {"code": 23}).splitlines()
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert ".param code=23" in lines
+    assert not any("code_of_process" in line for line in lines)
+    assert any(line.startswith(".param bit4=") for line in lines)
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+
+
+def test_deck_as_it_stands_fails(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8 vrefp=1.2 vrefn=0.6 vcm=0.9\n")
+    ports = " ".join(f"p{k}" for k in range(27))
+    (tmp_path / "cells.spice").write_text(
+        ".subckt bias a b c d e f g h i\n.ends\n"
+        f".subckt vco {ports}\n.ends\n"
+        ".subckt sky130_fd_pr__pfet_01v8 d g s b\n.ends\n"
+        ".subckt sky130_fd_pr__nfet_01v8 d g s b\n.ends\n")
+    path = tmp_path / "vco.sp"
+    path.write_text(spice_run.expand(deck(), ROOT, tmp_path / "header.spice", tmp_path / "cells.spice"))
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "code_of_process" in run.stdout + run.stderr
+    assert not (tmp_path / "vco.dat").exists()
+
+
+# whole runs with a stand-in ngspice
+
+def bench(tmp_path, script, process="tt"):
+    """Run tb/vco.py as signoff does, with an ngspice that runs script."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    ngspice = bin_dir / "ngspice"
+    ngspice.write_text("#!/bin/sh\n" + script)
+    ngspice.chmod(0o755)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               SIGNOFF_VDD="1.8", SIGNOFF_PROCESS=process)
+    return subprocess.run([sys.executable, "tb/vco.py"], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def write_table(path, table):
+    names = list(table)
+    np.savetxt(path, np.column_stack([table[name] for name in names]), header=" ".join(names), comments="")
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    write_table(folder / "code16.dat", synthetic(code=16))
+    write_table(folder / "code22.dat", synthetic(code=22))
+    return folder
+
+
+def test_good_run_prints_the_figures(tmp_path, tables):
+    run = bench(tmp_path, f"cp {tables / 'code16.dat'} vco.dat\n")
+    assert run.returncode == 0, run.stderr
+    figures = spice_run.read_figures(run.stdout, ["trim_code", "f0_mhz", "kv_mhz_per_v", "h3_db", "reach"])
+    assert figures["trim_code"] == 16
+    assert figures["f0_mhz"] == pytest.approx(25.0, rel=2e-3)
+    assert figures["kv_mhz_per_v"] == pytest.approx(140.0, rel=5e-3)
+    assert ".param code=16" in (tmp_path / "vco.sp").read_text().splitlines()
+
+
+def test_process_sets_the_code(tmp_path, tables):
+    run = bench(tmp_path, f"cp {tables / 'code16.dat'} vco.dat\n", process="ss")
+    assert ".param code=23" in (tmp_path / "vco.sp").read_text().splitlines()
+    # the stand-in table holds code 16, so the pins disagree with the process
+    assert run.returncode == 1
+    assert "not 23" in run.stderr
+
+
+def test_wrong_code_on_the_pins_fails(tmp_path, tables):
+    run = bench(tmp_path, f"cp {tables / 'code22.dat'} vco.dat\n")
+    assert run.returncode == 1
+    assert "h3_db" not in run.stdout
+
+
+def test_unknown_process_runs_nothing(tmp_path):
+    run = bench(tmp_path, "touch ran\n", process="nokit")
+    assert run.returncode == 1
+    assert "nokit" in run.stderr
+    assert not (tmp_path / "ran").exists()
+
+
+@pytest.mark.parametrize("script", ["exit 1\n", "echo 'Error: timestep too small'\n"])
+def test_failed_run_fails(tmp_path, tables, script):
+    run = bench(tmp_path, f"cp {tables / 'code16.dat'} vco.dat\n" + script)
+    assert run.returncode == 1
+    assert "h3_db" not in run.stdout
+
+
+def test_table_of_an_earlier_run_is_not_read(tmp_path, tables):
+    write_table(tmp_path / "vco.dat", synthetic(code=16))
+    run = bench(tmp_path, "exit 0\n")
+    assert run.returncode == 1
+    assert "h3_db" not in run.stdout
+
+
+def test_missing_process_fails(tmp_path):
+    run = bench(tmp_path, "touch ran\n", process="")
+    assert run.returncode != 0
+    assert not (tmp_path / "ran").exists()

@@ -5,7 +5,7 @@ Each bench below ran 30 times at tt (1.8 V, 27 C) on the schematic, every run wi
 draw of device mismatch from signoff's fixed seeds. The worst value is the sample farthest from
 its budget (or from zero where there is none). The runs came from:
 
-    signoff sim tb/mismatch/mismatch.toml cmfb --corner tt --samples 30 -j 1
+    signoff sim tb/mismatch/mismatch.toml cmfb vco --corner tt --samples 30 -j 1
 
 ## cmfb bench
 
@@ -16,3 +16,11 @@ its budget (or from zero where there is none). The runs came from:
 | CMFB phase margin | deg | 81.5 | 1.46 | 77.9 | at least 60 deg | 0 |
 | Differential DC gain A0 | dB | 47 | 0.35 | 46.3 | at least 40 dB | 0 |
 | Tail margin at 0.83 V input | mV | 115.5 | 15.8 | 88.1 | at least 50 mV | 0 |
+
+## vco bench
+
+| Figure | Unit | Mean | Sigma | Worst | Budget | Samples outside |
+|---|---|---|---|---|---|---|
+| f0 of VCO P against VCO N | % | 1.57 | 8.04 | 18.4 | none | 0 |
+| Kv of VCO P against VCO N | % | 0.821 | 4.35 | 9.12 | none | 0 |
+| f0 of VCO P | MHz | 25 | 2.3 | 33.3 | none | 0 |
