@@ -4,9 +4,13 @@
 * v-to-i
 * lvt pair with a split tail, only the VIN side feeds the ring
 * L=0.5 halves the drain capacitance on PB against L=1 at the same W/L
-XMI1 PB VIN SA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMI2 VDD VCM SB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 9 kOhm sets Kv near 130 MHz/V and keeps HD3 of f_P - f_N near -51 dB
+* The pair runs near weak inversion when hot, so about 0.9 kOhm in each source adds to XRD
+* for the third harmonic at ff_hot, at the cost of about 11 % of Kv.
+XMI1 PB VIN SPA VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRSA SPA SA VSS sky130_fd_pr__res_high_po w=1 l=2
+XMI2 VDD VCM SPB VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRSB SPB SB VSS sky130_fd_pr__res_high_po w=1 l=2
+* about 9 kOhm with the source resistors sets Kv near 130 MHz/V at tt
 XRD SA SB VSS sky130_fd_pr__res_high_po w=1 l=26
 
 * tail base, 11.3 uA a side (2.26 VBV units), puts code 16 near 25 MHz at tt
@@ -56,21 +60,29 @@ XMS4B SB T4 TD4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMR4B VDD TB4 TD4B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * offset current
-* about 4 uA taken out of PB, so the VIN side runs at about 1.4 times the ring current and
-* swings a smaller fraction of its current for the same Kv. Below about -150 mV the ring stops.
+* XMOS takes about 10 uA out of PB and XRS gives about 5 uA back at tt, so the VIN side runs at
+* about 1.5 times the ring current and swings a smaller fraction of its current for the same Kv.
+* The ring stops below about -170 mV at ss_cold, and between -170 and -250 mV at tt.
+* The XRS share rises with VDD, and when hot also with the fall of the PB diode's Vsg, so it
+* offsets part of the ring period's growth with VDD. The unequal starving in vco_stage takes
+* most of the rest.
 XMOB PS VBV VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOD PS PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.1 l=1.1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMOS PB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XMOS PB PS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 220 kOhm, opened in power-down, when PB sits at VDD
+XRS PB RS VSS sky130_fd_pr__res_high_po w=0.35 l=220
+XMRS RS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ring current mirror
-* each PMOS starve device gets 0.275 of the diode current
-* W/L 4 keeps PB near 0.8 V at ss_cold, so the pair stays saturated at full swing
+* each PMOS starve device gets 0.20 of the diode current, each NMOS one 0.60
+* W/L 4 keeps PB near 0.74 V at ss_cold, and 0.67 V at the top of the -3 dBFS swing
 * L=0.5 throughout the ring would put the PB pole near 200 MHz but widens the process spread
-* of the frequency to -29/+38 %, past the trim range, so the ring devices stay at L=1
+* of the frequency to -29/+38 %, past the trim range, so the PMOS ring devices stay at L=1
 XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC NX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* diode sized so each NMOS starve device also carries 0.275 of the PB current
-XMND NX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.436 l=1 ad=1.286 as=1.286 pd=9.452 ps=9.452
+* The NMOS side only sets the short falling edge, so it runs at L=0.5. That quarters the
+* capacitance on NB, whose settling set the V-to-F delay at L=1 (4.4 against 1.8 ns for PB at tt).
+XMND NX NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.218 l=0.5 ad=0.6432 as=0.6432 pd=5.016 ps=5.016
 * NB is reached through a pass device so power-down can lift NB to VDD without current
 * w=2 so the pass device drops little at ss_cold, where its gate overdrive is smallest
 XMNP NX EN NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,12 +112,15 @@ X14 VDD VSS PB NB ENB N13 N14 PH14 vco_stage
 
 * one ring stage with its phase buffer
 .subckt vco_stage VDD VSS PB NB ENB IN OUT PH
-* both sides starved equally, in power-down OUT is pulled low and PB sits at VDD
+* The NMOS side is starved three times less than the PMOS side. The falling edge is then short
+* and most of the period is the rising edge reaching the next NMOS threshold, which moves less
+* with VDD than a full-swing edge does. A larger ratio widens the process spread past the trim
+* range. In power-down OUT is pulled low and PB sits at VDD.
 * l=1.09 keeps the lvt starve device out of the bin whose parameter check fails at ff
-XMSP A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1.09 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMSP A PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.88 l=1.09 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
 XMWP OUT IN A VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMWN OUT IN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSN B NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.22 l=1 ad=0.3538 as=0.3538 pd=3.02 ps=3.02
+XMSN B NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 XMZ OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * minimum buffer restores full swing, about 2 fF on the ring node
 XMBP PH OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -28,6 +28,16 @@ def check_op(figures, vdd, clock_high):
     if clock_high and clock < vdd - LEVEL_MARGIN or not clock_high and clock > LEVEL_MARGIN:
         raise PowerdownError(f"the clock is {clock:.3g} V at the operating point, not {'high' if clock_high else 'low'}")
 
+    # A solution with the core's own buffers at mid-rail satisfies Newton's test but not the
+    # circuit, so the buffered levels inside the core are judged too.
+    for name, high in (("op_core_en_v", False), ("op_core_enb_v", True), ("op_core_clamp_v", True),
+                       ("op_core_clk_v", False)):
+        level = figures[name]
+        if high and level < vdd - LEVEL_MARGIN or not high and level > LEVEL_MARGIN:
+            signal = name[len("op_core_"):-len("_v")].upper()
+            raise PowerdownError(f"the core's {signal} is {level:.3g} V at the operating point, "
+                                 f"not {'high' if high else 'low'}")
+
 
 def worst(currents):
     """Largest current of a dict of name to current, with its name."""
@@ -44,7 +54,8 @@ def main():
         print(f"powerdown: {missing}", file=sys.stderr)
         return 2
     root = os.getcwd()
-    op_names = ["idd_op_ua", "op_converged", "op_clk_v", "op_en_v", "op_clamp_v"]
+    op_names = ["idd_op_ua", "op_converged", "op_clk_v", "op_en_v", "op_clamp_v", "op_core_en_v",
+                "op_core_enb_v", "op_core_clamp_v", "op_core_clk_v"]
     try:
         # operating points first, they take a minute each
         currents = {}

@@ -64,8 +64,13 @@ Vcheck check_src 0 1
 Rcheck check_src check 1g
 Ccheck check 0 1
 
+* Newton starts from the power-down levels of the core's control buffers. From anywhere else
+* it can end on a solution with those buffers at mid-rail (0.54 A at ff_hot), which the bench
+* rejects by reading the same nodes.
+.nodeset v(xcore.en)=0 v(xcore.enb)={vdd} v(xcore.clamp)={vdd} v(xcore.clk)=0
+
 * saved nodes
-.save i(vidd) v(vdd) v(clk) v(en) v(clamp) v(check)
+.save i(vidd) v(vdd) v(clk) v(en) v(clamp) v(check) v(xcore.en) v(xcore.enb) v(xcore.clamp) v(xcore.clk)
 
 * KLU factors this 1,600-device matrix three times faster than SPARSE, and bypass skips
 * devices whose terminals have not moved. Together they cut the analysis time to 0.44 of a
@@ -82,5 +87,9 @@ echo "op_clk_v = $&v(clk)"
 echo "op_en_v = $&v(en)"
 echo "op_clamp_v = $&v(clamp)"
 echo "op_vdd_v = $&v(vdd)"
+echo "op_core_en_v = $&v(xcore.en)"
+echo "op_core_enb_v = $&v(xcore.enb)"
+echo "op_core_clamp_v = $&v(xcore.clamp)"
+echo "op_core_clk_v = $&v(xcore.clk)"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""VCO transfer bench: tb/vco.sp with the 27 C trim code of the corner's process."""
+"""VCO transfer bench: tb/vco.sp with the 27 C trim code of the corner's process or its own."""
 import os
 import sys
 
@@ -13,7 +13,7 @@ DECK = "tb/vco.sp"
 
 # 27 C code of each process, from the trim search (search_code in tb/trim.py) on bias and vco
 # at 1.8 V and 27 C with the process's res and cap, as scripts/vco_drift.py runs it
-CODES = {"tt": 16, "ss": 23, "ff": 9}
+CODES = {"tt": 14, "ss": 23, "ff": 7}
 
 
 def process_code(process):
@@ -24,8 +24,26 @@ def process_code(process):
     return CODES[process]
 
 
-def run(workdir, root, header, netlist, vdd, process):
-    code = process_code(process)
+def corner_code(text):
+    """Trim code a configuration sets for its corner (params trim_code), or None where unset.
+
+    Production trims each die at 27 C and 1.8 V, so a corner whose resistors differ from the
+    locked corner of its process carries the code that the trim bench finds there.
+    """
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"trim_code {text!r} is not a number")
+    if value != int(value) or not 0 <= value <= 31:
+        raise SpiceError(f"trim_code {text!r} is not a 5-bit code")
+    return int(value)
+
+
+def run(workdir, root, header, netlist, vdd, process, code=None):
+    if code is None:
+        code = process_code(process)
 
     # a table left by an earlier run must not stand in for this one
     table = os.path.join(workdir, "vco.dat")
@@ -45,11 +63,12 @@ def main():
         process = os.environ.get("SIGNOFF_PROCESS")
         if not process:
             raise SpiceError("environment not set: 'SIGNOFF_PROCESS'")
+        code = corner_code(os.environ.get("SIGNOFF_TRIM_CODE"))
     except SpiceError as missing:
         print(f"vco: {missing}", file=sys.stderr)
         return 2
     try:
-        results = run(workdir, os.getcwd(), header, netlist, vdd, process)
+        results = run(workdir, os.getcwd(), header, netlist, vdd, process, code)
     except (SpiceError, MeasureError) as failure:
         print(f"vco: {failure}", file=sys.stderr)
         return 1

@@ -91,10 +91,11 @@ xln14 vdd 0 pn14 phase_load
 .save v(u) v(vp) v(xvcop.pb) v(xvcop.nb) v(pp0) v(pp3) v(pp6) v(pp9) v(pp12) v(pn0) v(pn3) v(pn6) v(pn9) v(pn12) i(vddp) v(t0) v(t1) v(t2) v(t3) v(t4)
 
 * control
-* KLU with bypass took 0.56 of the time of plain gear on the first-cut cell at tt, with Kv
-* and the saturated frequency within 0.1 %
-.option method=gear klu bypass=1
-.tran 50p 2110n 0 100p
+* The third harmonic is a 0.5 % bend in f_P - f_N, and with the default reltol and a 100 ps
+* step it moved by up to 3.5 dB against tighter runs, so both are tightened here. f0, Kv, reach
+* and the saturated frequency hardly move (doc/vco_bench.md).
+.option method=gear klu bypass=1 reltol=1e-5
+.tran 50p 2110n 0 10p
 
 .control
 run

@@ -10,7 +10,8 @@ import powerdown  # noqa: E402
 
 
 def good_op(**changes):
-    figures = {"idd_op_ua": 0.05, "op_converged": 1.0, "op_clk_v": 0.0, "op_en_v": 0.0, "op_clamp_v": 1.8}
+    figures = {"idd_op_ua": 0.05, "op_converged": 1.0, "op_clk_v": 0.0, "op_en_v": 0.0, "op_clamp_v": 1.8,
+               "op_core_en_v": 0.0, "op_core_enb_v": 1.8, "op_core_clamp_v": 1.8, "op_core_clk_v": 0.0}
     figures.update(changes)
     return figures
 
@@ -33,6 +34,11 @@ def test_good_operating_points_pass():
     {"op_en_v": 1.8},
     {"op_clamp_v": 0.0},
     {"op_clamp_v": 0.9},
+    {"op_core_en_v": 0.94},
+    {"op_core_enb_v": 1.0},
+    {"op_core_clamp_v": 1.05},
+    {"op_core_clk_v": 0.66},
+    {"op_core_clk_v": 1.8},
 ])
 def test_bad_operating_point_fails(changes):
     with pytest.raises(powerdown.PowerdownError):

@@ -19,7 +19,7 @@ def deck():
 
 # code table
 
-@pytest.mark.parametrize("process, code", [("ss", 23), ("tt", 16), ("ff", 9)])
+@pytest.mark.parametrize("process, code", [("ss", 23), ("tt", 14), ("ff", 7)])
 def test_code_of_each_process(process, code):
     assert vco.process_code(process) == code
 
@@ -28,6 +28,17 @@ def test_code_of_each_process(process, code):
 def test_unknown_process_fails(process):
     with pytest.raises(spice_run.SpiceError, match="no 27 C trim code"):
         vco.process_code(process)
+
+
+@pytest.mark.parametrize("text, code", [(None, None), ("0", 0), ("25", 25), ("31", 31), ("7.0", 7)])
+def test_corner_code(text, code):
+    assert vco.corner_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["32", "-1", "12.5", "", "abc"])
+def test_bad_corner_code_fails(text):
+    with pytest.raises(spice_run.SpiceError, match="trim_code"):
+        vco.corner_code(text)
 
 
 # deck
@@ -59,7 +70,7 @@ def test_deck_as_it_stands_fails(tmp_path):
 
 # whole runs with a stand-in ngspice
 
-def bench(tmp_path, script, process="tt"):
+def bench(tmp_path, script, process="tt", trim_code=None):
     """Run tb/vco.py as signoff does, with an ngspice that runs script."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
@@ -71,6 +82,9 @@ def bench(tmp_path, script, process="tt"):
     env = dict(os.environ, PATH=f"{bin_dir}:{os.environ['PATH']}", SIGNOFF_DIR=str(tmp_path),
                SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
                SIGNOFF_VDD="1.8", SIGNOFF_PROCESS=process)
+    env.pop("SIGNOFF_TRIM_CODE", None)
+    if trim_code is not None:
+        env["SIGNOFF_TRIM_CODE"] = trim_code
     return subprocess.run([sys.executable, "tb/vco.py"], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
@@ -82,27 +96,41 @@ def write_table(path, table):
 @pytest.fixture(scope="module")
 def tables(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tables")
-    write_table(folder / "code16.dat", synthetic(code=16))
+    write_table(folder / "code14.dat", synthetic(code=14))
     write_table(folder / "code22.dat", synthetic(code=22))
     return folder
 
 
 def test_good_run_prints_the_figures(tmp_path, tables):
-    run = bench(tmp_path, f"cp {tables / 'code16.dat'} vco.dat\n")
+    run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n")
     assert run.returncode == 0, run.stderr
     figures = spice_run.read_figures(run.stdout, ["trim_code", "f0_mhz", "kv_mhz_per_v", "h3_db", "reach"])
-    assert figures["trim_code"] == 16
+    assert figures["trim_code"] == 14
     assert figures["f0_mhz"] == pytest.approx(25.0, rel=2e-3)
     assert figures["kv_mhz_per_v"] == pytest.approx(140.0, rel=5e-3)
-    assert ".param code=16" in (tmp_path / "vco.sp").read_text().splitlines()
+    assert ".param code=14" in (tmp_path / "vco.sp").read_text().splitlines()
 
 
 def test_process_sets_the_code(tmp_path, tables):
-    run = bench(tmp_path, f"cp {tables / 'code16.dat'} vco.dat\n", process="ss")
+    run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n", process="ss")
     assert ".param code=23" in (tmp_path / "vco.sp").read_text().splitlines()
-    # the stand-in table holds code 16, so the pins disagree with the process
+    # the stand-in table holds code 14, so the pins disagree with the process
     assert run.returncode == 1
     assert "not 23" in run.stderr
+
+
+def test_corner_code_overrides_the_process(tmp_path, tables):
+    run = bench(tmp_path, f"cp {tables / 'code22.dat'} vco.dat\n", process="ss", trim_code="22")
+    assert run.returncode == 0, run.stderr
+    assert ".param code=22" in (tmp_path / "vco.sp").read_text().splitlines()
+    assert spice_run.read_figures(run.stdout, ["trim_code"])["trim_code"] == 22
+
+
+def test_bad_corner_code_runs_nothing(tmp_path):
+    run = bench(tmp_path, "touch ran\n", trim_code="40")
+    assert run.returncode != 0
+    assert "trim_code" in run.stderr
+    assert not (tmp_path / "ran").exists()
 
 
 def test_wrong_code_on_the_pins_fails(tmp_path, tables):
@@ -120,13 +148,13 @@ def test_unknown_process_runs_nothing(tmp_path):
 
 @pytest.mark.parametrize("script", ["exit 1\n", "echo 'Error: timestep too small'\n"])
 def test_failed_run_fails(tmp_path, tables, script):
-    run = bench(tmp_path, f"cp {tables / 'code16.dat'} vco.dat\n" + script)
+    run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n" + script)
     assert run.returncode == 1
     assert "h3_db" not in run.stdout
 
 
 def test_table_of_an_earlier_run_is_not_read(tmp_path, tables):
-    write_table(tmp_path / "vco.dat", synthetic(code=16))
+    write_table(tmp_path / "vco.dat", synthetic(code=14))
     run = bench(tmp_path, "exit 0\n")
     assert run.returncode == 1
     assert "h3_db" not in run.stdout

@@ -50,4 +50,72 @@ frequency still falls as VDD rises, as in the first cut, and ff at 125 C and 1.9
 outside the +/-15 % budget. The low common frequency there also costs linearity: the -3 dBFS
 swing is 57 % of f0, and the third harmonic reads -44.3 dB against -50.1 dB at tt.
 
-Attempt 3 (a starving ratio near 3, or a top-fed ring) has not been made yet.
+## Attempt 3: starving ratio 3 and a supply-rising share of the ring current
+
+Two changes were made to the second-cut cell, and each one takes out part of the drift.
+
+The NMOS starve devices now carry three times the PMOS current (0.60 against 0.20 of the PB
+current). As in attempt 1, the falling edge is short and most of the period is the rising edge
+reaching the next stage's NMOS threshold. At a ratio of 3 the process spread grows far less than
+at 6.
+
+A resistor of about 220 kOhm (XRS) now runs from PB to VSS, and the offset mirror XMOS was widened
+from 3.1 to 8 so that it takes about 10 uA out of PB. At tt the net offset is about 5 uA, near
+the old 4 uA, but about 5 uA of the ring current is now (VDD - Vsg)/R. That share rises with VDD,
+and when hot also with the lower Vsg of the PB diode, so it offsets part of the period's growth
+with VDD. XMRS opens the resistor in power-down, when PB sits at VDD.
+
+Each step was first tried with the drift deck of `scripts/vco_drift.py` at a fixed code on a
+variant netlist (ff at code 9, ss at code 23, NMOS starve side still at L=1). The errors below
+are taken against each process's own 27 C, 1.8 V frequency at the same code, as a stand-in for
+the new trim:
+
+| Case | Second cut | Ratio 3 only | Ratio 3 and resistor |
+| --- | --- | --- | --- |
+| ff, 125 C, 1.98 V | -18.1 % | -11.5 % | -4.1 % |
+| ff, -40 C, 1.62 V | +10.9 % | +13.1 % | +0.7 % |
+| ss, 125 C, 1.98 V | -16.7 % | -13.9 % | -5.3 % |
+| ss, -40 C, 1.62 V | -7.3 % | +1.4 % | -8.3 % |
+
+The resistor alone, with the offset raised to match, moved the ratio of the 1.98 V to the 1.62 V
+frequency at ff and 125 C from 0.775 to 0.836 (about 4 uA through XRS) and 0.877 (about 6 uA).
+A share large enough to cancel the drift by itself would take most of the ring current, so the
+two changes are used together.
+
+The kept cell also has about 0.9 kOhm in each source of the V-to-I pair, for the third harmonic
+at ff_hot (doc/attempts/vco_linearity.md, attempt 3). Its NMOS starve devices and their diode
+run at L=0.5 (XMSN w = 1.33, XMND w = 2.218, XMSP w = 0.88), because at L=1 the wider NMOS starve
+devices made NB the slow node of the V-to-F step. With the NMOS side at L=1 the full sweep gave
+-10.6 % and +29.3 % at worst. The full sweep on the kept cell was run with
+`python3 scripts/vco_drift.py --workdir build/vco_drift --out /tmp/h_vco_drift.md`:
+
+| Process | Temp (C) | VDD (V) | Code | f (MHz) | Error (%) | Code 16 f (MHz) | Code 16 error (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss | -40 | 1.62 | 23 | 22.54 | -9.8 | 18.83 | -24.7 |
+| ss | -40 | 1.98 | 23 | 24.79 | -0.8 | 20.94 | -16.2 |
+| ss | 125 | 1.62 | 23 | 24.72 | -1.1 | 21.25 | -15.0 |
+| ss | 125 | 1.98 | 23 | 23.54 | -5.8 | 20.35 | -18.6 |
+| ff | -40 | 1.62 | 7 | 24.96 | -0.2 | 32.68 | +30.7 |
+| ff | -40 | 1.98 | 7 | 24.36 | -2.6 | 31.39 | +25.6 |
+| ff | 125 | 1.62 | 7 | 25.66 | +2.6 | 32.11 | +28.4 |
+| ff | 125 | 1.98 | 7 | 24.46 | -2.1 | 30.11 | +20.4 |
+
+The worst error is -9.8 % with the 27 C code (ss, -40 C, 1.62 V) and +30.7 % at code 16
+(ff, -40 C, 1.62 V), within the budgets of 15 % and 35 %, so the cell is kept. The remaining
+error is at ss, cold and low supply, where the resistor share is smallest.
+
+The ring's frequency for a given current changed, so the tt and ff codes moved. The same search
+(bias and vco at 27 C and 1.8 V, no frontend) gives:
+
+| Process | Code | f at the code (MHz) | f at code 0 (MHz) | f at code 31 (MHz) |
+| --- | --- | --- | --- | --- |
+| ss | 23 | 25.16 | 13.15 | 29.11 |
+| tt | 14 | 24.92 | 15.87 | 36.07 |
+| ff | 7 | 25.35 | 19.25 | 44.80 |
+
+The tt row comes from `python3 scripts/vco_drift.py --process tt --temps 27 --vdds 1.8`.
+The trim bench (`signoff sim signoff/norsigma.toml trim --corner C --samples 0 -j 1`) finds the
+same codes, with errors of 0.31 % at tt (code 14), 0.89 % at ss_cold (23) and 0.95 % at ff_hot (7).
+Eight codes are left above the ss code and seven below the ff code. tb/vco.sp still picks the
+second cut's codes (23, 16 and 9), so its tt and ff_hot figures are made two codes off (see the
+linearity record for both sets).
