@@ -13,7 +13,7 @@ XRSB SPB SB VSS sky130_fd_pr__res_high_po w=1 l=2
 * about 9 kOhm with the source resistors sets Kv near 130 MHz/V at tt
 XRD SA SB VSS sky130_fd_pr__res_high_po w=1 l=26
 
-* tail base, 11.3 uA a side (2.26 VBV units), puts code 16 near 25 MHz at tt
+* tail base, 11.3 uA a side (2.26 VBV units), puts code 14 near 25 MHz at tt
 XMTA SA VBV VSS VSS sky130_fd_pr__nfet_01v8 w=4.52 l=1 ad=1.311 as=1.311 pd=9.62 ps=9.62
 XMTB SB VBV VSS VSS sky130_fd_pr__nfet_01v8 w=4.52 l=1 ad=1.311 as=1.311 pd=9.62 ps=9.62
 
