@@ -66,19 +66,20 @@ vco-drift: build
 
 # mismatch spread of the short frontend and VCO benches, 30 samples at tt (doc/mismatch.md)
 MISMATCH_BENCHES ?= cmfb vco
+JOBS ?= 1
 .PHONY: mismatch
 mismatch:
-	-signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j 1 --out build/mismatch
+	-signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j $(JOBS) --out build/mismatch
 	$(PYTHON) scripts/mismatch.py build/mismatch --benches $(MISMATCH_BENCHES) \
-	  --command "signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j 1"
+	  --command "signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j $(JOBS)"
 
 # the block benches at the four crossed corners, outside CI (doc/crossed_corners.md)
 CROSSED_BENCHES ?= startup cmfb noise quantizer vco trim
 .PHONY: crossed
 crossed:
-	-signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j 1 --out build/crossed
+	-signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
 	$(PYTHON) scripts/crossed_corners.py build/crossed --benches $(CROSSED_BENCHES) \
-	  --command "signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j 1"
+	  --command "signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j $(JOBS)"
 
 clean:
 	rm -rf build

@@ -19,13 +19,18 @@ XMTB SB VBV VSS VSS sky130_fd_pr__nfet_01v8 w=4.52 l=1 ad=1.311 as=1.311 pd=9.62
 
 * trim dac in the tail
 * unit is 0.41 uA (W/L 0.164 against 2 for a 5 uA VBV unit), about 2.6 % of f0
-* bit 0 feeds SA, bit k a bank of 2^(k-1) units on each side
+* bit 0 is half a unit on each side, bit k a bank of 2^(k-1) units on each side
+* A unit on SA moves f0 about four times as much as one on SB, so bit 0 on SA alone made the
+* odd steps about 1 MHz and every carry out of bit 0 about 0.2 MHz.
 * a bit that is off dumps its current into VDD, so no unit drain floats
 XMIP0 TB0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN0 TB0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMD0A TD0A VBV VSS VSS sky130_fd_pr__nfet_01v8 w=0.82 l=5 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
+XMD0A TD0A VBV VSS VSS sky130_fd_pr__nfet_01v8 w=0.82 l=10 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
 XMS0A SA T0 TD0A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR0A VDD TB0 TD0A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD0B TD0B VBV VSS VSS sky130_fd_pr__nfet_01v8 w=0.82 l=10 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
+XMS0B SB T0 TD0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR0B VDD TB0 TD0B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIP1 TB1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN1 TB1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMD1A TD1A VBV VSS VSS sky130_fd_pr__nfet_01v8 w=0.82 l=5 ad=0.2378 as=0.2378 pd=2.22 ps=2.22

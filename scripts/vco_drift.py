@@ -120,6 +120,9 @@ def main():
                         help="VCO netlist, for trying a variant cell without touching the product one")
     args = parser.parse_args()
     os.makedirs(args.workdir, exist_ok=True)
+    # the start-up settings that signoff gives its own runs
+    with open(os.path.join(args.workdir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n")
 
     rows = []
     try:

@@ -20,12 +20,14 @@ always one of the straddling pair. When every code runs fast (or slow) the searc
 (or 31) and reports it with its error. Every pair of simulated codes must rise, otherwise the
 bench stops with an error.
 
-The DAC does not step evenly. Bit 0 is one unit on SA, and every higher bit has as many units
-on SB as on SA. A unit on SA is worth 0.8 to 1.0 MHz and one on SB only about 0.2 MHz, so every
+The DAC did not step evenly when these runs were made. Bit 0 was one unit on SA, and every
+higher bit has as many units on SB as on SA. A unit on SA is worth 0.8 to 1.0 MHz and one on SB only about 0.2 MHz, so every
 step into an odd code gains an SA unit and every carry out of bit 0 gains a net SB unit (0.24 MHz
 from 15 to 16 at tt, 0.18 MHz from 21 to 22 at ss_cold). A slope from two neighbouring codes can
 be off by a factor of four, so when the known codes all lie on one side of the target the line is
-drawn through the widest pair. Over
+drawn through the widest pair. Bit 0 has since become half a unit on each side, so every step is
+now about 0.5 to 0.8 MHz (tt codes 14, 15, 16: 24.92, 25.60, 26.19 MHz; ss_cold codes 22, 23,
+24: 24.45, 24.98, 25.45 MHz), and the search keeps its widest-pair rule. Over
 the 56 tables of tests/test_trim.py (straight, curved, and with this uneven bit 0) the search
 needs two to four codes, 3.4 on average when 25 MHz lies inside the range.
 
