@@ -145,3 +145,22 @@ went in. Blocks are in the order of the signal path.
   transient solution near zero current, so start_ns read 780 ns. A running ring has no
   operating point. The bench now holds the VCOs disabled, whose tail and trim gates load VBV the
   same, and starts the solver from the running state of the bias loop.
+- **VCO bench accurate in frequency but not in bend.** The vco bench ran gear at the default
+  reltol with a 100 ps step, checked only on f0, Kv and the saturated frequency. Its third
+  harmonic read up to 2.7 dB better than tighter runs (ff_hot -44.4 against -43.9 dB on the
+  second cut, and -46.6 dB with longer levels), because a frequency error that depends on the
+  ring current looks like a bend. The bench now runs reltol 1e-5 with a 10 ps step
+  (doc/vco_bench.md), and the attempts were measured again at those settings.
+- **False power-down operating point.** With the third-cut VCO the power-down DC solution with
+  the clock low at ff_hot needed gmin stepping and ended with the ctrl buffers at mid-rail and
+  0.54 A from VDD, a solution that satisfies Newton's test but not the circuit (the same deck
+  with the second-cut VCO, or without signoff's start-up settings, gave 39.7 uA). The bench now
+  seeds Newton at the buffers' power-down levels with .nodeset and rejects any solution whose
+  core EN, ENB, CLAMP or CLK sits away from its rail.
+- **Uneven trim steps.** Bit 0 of the trim DAC was one unit on SA, while every higher bit
+  splits its units over SA and SB, and an SA unit moves f0 about four times as much as an SB
+  unit. The odd steps were about 1 MHz and every carry out of bit 0 about 0.2 MHz, so the
+  trimmed error could reach about 2 %. Bit 0 is now half a unit on each side.
+- **Crossed trim bench without the frontend.** tb/crossed/crossed.toml still listed gmc,
+  follower and pinet after the trim bench stopped including cells/frontend.spice, so its trim
+  runs failed at every crossing with an unknown subcircuit. It lists frontend now.
