@@ -119,3 +119,9 @@ same codes, with errors of 0.31 % at tt (code 14), 0.89 % at ss_cold (23) and 0.
 Eight codes are left above the ss code and seven below the ff code. tb/vco.sp still picks the
 second cut's codes (23, 16 and 9), so its tt and ff_hot figures are made two codes off (see the
 linearity record for both sets).
+
+After the kept cell, bit 0 of the trim DAC became half a unit on each side of the pair, and the
+drift script now runs with signoff's start-up settings. `make vco-drift` on that cell gives a
+worst error of -9.7 % with the 27 C code (ss, -40 C, 1.62 V) and +30.2 % at code 16 (ff, -40 C,
+1.62 V), within both budgets (doc/vco_drift.md). The drift is met, and this record closes with
+attempt 3.
