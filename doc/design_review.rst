@@ -146,22 +146,31 @@ the three locked corners in that order.
      - The trim DAC fed PB beside the V-to-I pair, so the ring current spanned 4 to 20 uA,
        full scale was reached only at full steering and a -3 dBFS tone compressed (third
        harmonic -26.4 dB, reach 9.1 counts, saturation 42 MHz at tt).
-     - The trim DAC is the split tail of a degenerated lvt pair (9 kOhm between the sources), and
-       a fixed current is taken out of PB so the pair swings a smaller fraction of its current.
-       Third harmonic -50.1 / -53.3 / -44.3 dB, reach 15.0 / 14.7 / 14.2, saturation 63.2 /
-       52.9 / 55.0 MHz, Kv 147 / 124 / 119 MHz/V with the 27 C codes. The ff_hot third harmonic
-       misses -45 dB by 0.7 dB and is listed. The V-to-F delay grew to 4.2 ns at tt (pole
-       38 MHz against 200 MHz in the plan), because shorter ring devices pushed the process
-       spread past the trim range. It is listed.
-     - vco bench rows vco_linearity, vco_reach, vco_saturation at every corner; loop bench at
-       every corner and input
+     - The trim DAC is the split tail of a degenerated lvt pair (9 kOhm between the sources),
+       and a fixed current is taken out of PB so the pair swings a smaller fraction of its
+       current. That second cut missed the third harmonic at ff_hot. The third cut adds about
+       0.9 kOhm in each source of the pair, a supply-rising share of the ring current and a
+       starving ratio of 3 (FC1b), three recorded attempts (doc/attempts/vco_linearity.md).
+       The vco bench's third harmonic moved by up to 2.7 dB with its simulator settings, so it
+       now runs reltol 1e-5 with a 10 ps step (doc/vco_bench.md). Third harmonic -51.7 /
+       -68.6 / -45.4 dB, reach 14.5 / 14.2 / 14.9, saturation 62.4 / 53.4 / 58.4 MHz, Kv
+       132 / 118 / 110 MHz/V with the 27 C codes 14 / 23 / 7. The ff_hot margin (0.4 dB) is
+       smaller than the 0.8 dB between the two tightest settings tried. The V-to-F delay is 3.0
+       / 2.4 / 3.6 ns (pole about 53 MHz at tt against 200 MHz in the plan), listed. Bit 0 of
+       the trim DAC is now half a unit on each side, so every trim step is 0.5 to 0.8 MHz.
+       With code 16 the ss_cold VCO runs near 18 MHz, and the overload row there reads
+       2.5 % FS (limit 3), against 0.78 on the second cut.
+     - vco bench rows vco_linearity, vco_reach, vco_saturation at every corner; trim bench;
+       loop and overload benches at every corner and input
    * - FC1b
      - VCO common frequency drifts with supply and temperature (first cut -17.8 % with the
        27 C code at ff, 125 C, 1.98 V).
-     - Second attempt with the new cell: -6.6 % at ss, -40 C, 1.62 V and -17.5 % at ff, 125 C,
-       1.98 V (vco bench). The full sweep was not rerun on the final cell and a third attempt
-       was not made, so the drift stays listed (doc/attempts/vco_supply_drift.md).
-     - ``make vco-drift``; signoff/pending (vco_supply_drift)
+     - Third attempt: the NMOS starve devices carry three times the PMOS current, so most of
+       the period is a rising edge reaching the next NMOS threshold, and a 220 kOhm resistor
+       from PB (open in power-down) returns a share of the ring current that rises with VDD
+       and heat. Worst -9.7 % with the 27 C code (ss, -40 C, 1.62 V) and +30.2 % at code 16
+       (ff, -40 C, 1.62 V), within the budgets of 15 and 35 % (doc/attempts/vco_supply_drift.md).
+     - ``make vco-drift`` (doc/vco_drift.md)
    * - FC2
      - The loop rows judged a 64-clock mean only, so a loop toggling between large codes passed.
      - Rows of the project's own, loop_count_min >= 1 and loop_count_max <= 14, at every corner
@@ -197,18 +206,22 @@ the three locked corners in that order.
    * - FC6
      - A loop run cost 19 core-minutes and CI took 99 minutes on 8 cores.
      - A sine clock (no breakpoints) and reltol 1.5e-3, checked on the slice. A run takes
-       131,000 iterations at tt against 177,000, about 13 core-minutes on an idle core and 25
-       minutes with eight side by side. A whole ``.ci/run`` took 73 min 51 s, so CI is still
-       over its aim and listed. A settling count of 48 clocks was tried and reverted, because
-       the ready_settled window at ss_cold then fell inside the pi network's RB settling
-       (3.9 % FS).
-     - doc/loop_timing.md; the measured CI time in the README; signoff/pending (ci_time)
+       130,000 iterations at tt against 177,000. A looser truncation tolerance was tried and
+       dropped, because ngspice holds any deck with an event-driven instance at trtol 1 and the
+       sampling flip-flops missed edges without it. The trim bench now runs two to four short
+       trap runs a corner in place of a seven-code gear search (doc/trim_timing.md), about a
+       seventh of its cost. A settling count of 48 clocks was tried and reverted, because the
+       ready_settled window at ss_cold then fell inside the pi network's RB settling
+       (3.9 % FS). The measured CI time is in the README.
+     - doc/loop_timing.md, doc/trim_timing.md; the measured CI time in the README
    * - 4 (second review)
      - A floating node in power-down drifts over milliseconds.
      - The powerdown bench solves the DC operating point with PD high and the clock stopped low
-       and high, checks that each converged with EN low and CLAMP high, and reports the largest
-       of these and the transient: 0.047 uA (op) and 0.21 uA (transient) at tt, 39.7 uA (op) at
-       ff_hot. The DC solutions agree with the transients, so no node floats.
+       and high, checks that each converged with EN low and CLAMP high and with the core's own
+       EN, ENB, CLAMP and CLK buffers at their rails (a solution with them at mid-rail once
+       read 0.54 A, doc/failures.md), and reports the largest of these and the transient:
+       0.047 uA (op) and 0.25 uA (transient) at tt, 39.8 uA at ff_hot. The DC solutions agree
+       with the transients, so no node floats.
      - powerdown bench (powerdown_current, powerdown_current_hot)
    * - Mismatch
      - Four loop samples at tt were the only mismatch runs.

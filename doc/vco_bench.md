@@ -42,10 +42,10 @@ cell, with the 27 C codes 14, 23 and 7:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 | --- | --- | --- | --- | --- |
-| third harmonic (dB) | -51.7 | -68.0 | -45.5 | at most -45 |
-| reach (edges) | 14.46 | 14.23 | 14.17 | at least 12 |
+| third harmonic (dB) | -51.7 | -68.6 | -45.4 | at most -45 |
+| reach (edges) | 14.46 | 14.19 | 14.88 | at least 12 |
 | saturated frequency (MHz) | 62.4 | 53.4 | 58.4 | at most 66 |
-| Kv (MHz/V) | 131.8 | 117.7 | 110.4 | 100 to 200 |
-| f0 (MHz) | 24.78 | 22.43 | 24.31 | |
-| V-to-F delay (ns) | 3.01 | 2.73 | 3.55 | |
-| VCO current (uA) | 62.8 | 47.6 | 108.8 | |
+| Kv (MHz/V) | 131.8 | 117.8 | 110.3 | 100 to 200 |
+| f0 (MHz) | 24.78 | 22.22 | 24.00 | |
+| V-to-F delay (ns) | 3.01 | 2.35 | 3.56 | |
+| VCO current (uA) | 62.8 | 47.6 | 108.7 | |

@@ -101,6 +101,7 @@ Every figure above came from the bench's old settings (gear, default reltol, 100
 tolerance check then showed that the third harmonic moves by up to 2.7 dB with those settings
 (doc/vco_bench.md), so the bench now runs reltol 1e-5 with a 10 ps step. At those settings the
 second-cut cell (attempt 1) reads -50.8 dB at tt and -44.0 dB at ff_hot, and the kept cell
-(attempt 3) -51.7, -68.0 and -45.5 dB at tt, ss_cold and ff_hot with codes 14, 23 and 7. The
-kept cell meets the row at every locked corner, but only by 0.5 dB at ff_hot, against a
-difference of 0.8 dB between the two tightest settings tried.
+(attempt 3) -51.7, -68.0 and -45.5 dB at tt, ss_cold and ff_hot with codes 14, 23 and 7. With
+bit 0 of the trim DAC then made half a unit on each side, the same runs give -51.7, -68.6 and
+-45.4 dB (doc/vco_bench.md). The kept cell meets the row at every locked corner, but only by
+0.4 dB at ff_hot, against a difference of 0.8 dB between the two tightest settings tried.
