@@ -237,8 +237,11 @@ the three locked corners in that order.
    * - Crossed
      - The corners crossed within the specification's ranges were never run.
      - Every block's shortest bench ran once at four crossings (doc/crossed_corners.md). Every
-       locked row holds there. The VCO misses f0, third harmonic, reach and saturation at the
-       crossings, partly because its bench picks the trim code from the supply. It is listed.
+       locked row holds there. A die is trimmed at 27 C and 1.8 V, so the vco bench runs at the
+       code that the trim bench finds at each crossing (14, 14, 19, 11), and its third
+       harmonic, reach and saturated frequency hold there (saturation 66.0 MHz at ff, -40 C,
+       1.62 V, met with no margin). Its frequency misses the plan's +/-15 % budget at ss,
+       -40 C, 1.62 V with res and cap low (20.8 MHz). It is listed.
      - ``make crossed``; signoff/pending (vco_crossed)
    * - Drawn
      - The frontend was schematic only.

@@ -5,7 +5,7 @@ The locked corners pair the slow process with the low supply and cold, and the f
 with the high supply and hot. The specification's ranges also allow the four crossings below,
 which were simulated once each on the schematic, outside CI, with these commands:
 
-    signoff sim tb/crossed/crossed.toml startup cmfb noise quantizer vco -j 1
+    signoff sim tb/crossed/crossed.toml startup cmfb noise quantizer vco trim -j 3
 
 | Crossing | Process | Temperature | Supply | Resistors and capacitors |
 |---|---|---|---|---|
@@ -20,25 +20,20 @@ A figure outside its limit is marked MISSED.
 
 | Row | Figure | Limit | ss_cold_rc_low | ff_hot_low_supply | ss_hot_high_supply | ff_cold_low_supply |
 |---|---|---|---|---|---|---|
-| bias_startup | startup.start_ns | at most 300 ns | 209.5 | 251.6 | 226.2 | 209.4 |
+| bias_startup | startup.start_ns | at most 300 ns | 224.7 | 271.2 | 244.2 | 225 |
 | cmfb_stability | cmfb.pm_deg | at least 60 deg | 77.53 | 83.58 | 82.24 | 80.32 |
 | thermal_snr | noise.snr_db | at least 70 dB | 74.48 | 70.57 | 70.94 | 73.92 |
+| vco_trim | trim.f0_error_pct | at most 3 % | 0.8812 | 0.8728 | 0.3016 | 0.2968 |
 | quantizer_count | quantizer.errors | at most 0 | 0 | 0 | 0 | 0 |
 | tail_margin | cmfb.tail_margin_mv | at least 50 mV | 97.32 | 150.1 | 56.49 | 157.8 |
 | cm_error | cmfb.cm_error_mv | -5 to 5 mV | 0.9628 | 1.338 | -0.1483 | 1.033 |
 | dc_gain | cmfb.a0_db | at least 40 dB | 46.6 | 42.67 | 46.46 | 46.81 |
 | snr_10hz | noise.snr_10hz_db | none | 74.21 | 70.41 | 70.73 | 73.68 |
-| vco_f0 | vco.f0_mhz | 21.25 to 28.75 MHz | 28.754 MISSED | 19.54 MISSED | 24.14 | 24.18 |
-| vco_h3 | vco.h3_db | at most -45 dB | -59.11 | -44.47 MISSED | -53.31 | -51.25 |
-| vco_reach | vco.reach | at least 12 | 13.88 | 13.29 | 14.97 | 14.98 |
-| vco_saturated | vco.fsat_mhz | at most 66 MHz | 64.43 | 49.67 | 58.97 | 61 |
+| vco_f0 | vco.f0_mhz | 21.25 to 28.75 MHz | 20.8 MISSED | 24.46 | 23.87 | 25.37 |
+| vco_h3 | vco.h3_db | at most -45 dB | -60.27 | -46.66 | -47.66 | -55.59 |
+| vco_reach | vco.reach | at least 12 | 15 | 14.66 | 13.99 | 14.8 |
+| vco_saturated | vco.fsat_mhz | at most 66 MHz | 55.84 | 57.39 | 55.92 | 66 |
 
 ## Misses
 
-- vco_f0 at ss_cold_rc_low: 28.754 against 21.25 to 28.75 MHz.
-- vco_f0 at ff_hot_low_supply: 19.54 against 21.25 to 28.75 MHz.
-- vco_h3 at ff_hot_low_supply: -44.47 against at most -45 dB.
-
-## Not run
-
-These benches have rows here but did not run: trim.
+- vco_f0 at ss_cold_rc_low: 20.8 against 21.25 to 28.75 MHz.
