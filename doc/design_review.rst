@@ -152,11 +152,11 @@ the three locked corners in that order.
        0.9 kOhm in each source of the pair, a supply-rising share of the ring current and a
        starving ratio of 3 (FC1b), three recorded attempts (doc/attempts/vco_linearity.md).
        The vco bench's third harmonic moved by up to 2.7 dB with its simulator settings, so it
-       now runs reltol 1e-5 with a 10 ps step (doc/vco_bench.md). Third harmonic -51.7 /
+       now runs reltol 1e-5 with a 10 ps step (doc/vco_bench.md). Third harmonic -51.8 /
        -68.6 / -45.4 dB, reach 14.5 / 14.2 / 14.9, saturation 62.4 / 53.4 / 58.4 MHz, Kv
        132 / 118 / 110 MHz/V with the 27 C codes 14 / 23 / 7. The ff_hot margin (0.4 dB) is
-       smaller than the 0.8 dB between the two tightest settings tried. The V-to-F delay is 3.0
-       / 2.4 / 3.6 ns (pole about 53 MHz at tt against 200 MHz in the plan), listed. Bit 0 of
+       smaller than the 0.8 dB between the two tightest settings tried. The V-to-F delay is 3.2
+       / 2.4 / 3.6 ns (pole about 50 MHz at tt against 200 MHz in the plan), listed. Bit 0 of
        the trim DAC is now half a unit on each side, so every trim step is 0.5 to 0.8 MHz.
        With code 16 the ss_cold VCO runs near 18 MHz, and the overload row there reads
        2.5 % FS (limit 3), against 0.78 on the second cut.
@@ -184,7 +184,7 @@ the three locked corners in that order.
        both unit currents (bench replicas) within 10 % of the DC solution at that corner. With
        the start-up devices disabled the bench gives 780 ns at tt and the row fails. The VCOs
        are held disabled in this bench, because a running ring has no DC solution. Start-up
-       212 / 274 / 187 ns.
+       228 / 288 / 201 ns in the CI run of commit 20f2b0c.
      - startup bench (bias_startup at every corner)
    * - FC4
      - The loop deck ran the default reltol, while a VCO deck moved by over 10 % with it.
@@ -212,7 +212,8 @@ the three locked corners in that order.
        trap runs a corner in place of a seven-code gear search (doc/trim_timing.md), about a
        seventh of its cost. A settling count of 48 clocks was tried and reverted, because the
        ready_settled window at ss_cold then fell inside the pi network's RB settling
-       (3.9 % FS). The measured CI time is in the README.
+       (3.9 % FS). A whole ``.ci/run`` on a clean clone of commit 20f2b0c took 23 min 19 s on
+       8 cores, with loop runs of 8 to 9 minutes side by side.
      - doc/loop_timing.md, doc/trim_timing.md; the measured CI time in the README
    * - 4 (second review)
      - A floating node in power-down drifts over milliseconds.

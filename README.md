@@ -20,56 +20,59 @@ settled.
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit 41e6cfd, which
+The figures below come from one whole `bash .ci/run` on a clean clone of commit 20f2b0c, which
 runs `signoff run` on signoff/norsigma.toml and signoff/frontend.toml. The frontend (Gm-C,
 followers and pi network) is drawn and simulated as its extracted netlist (capacitance only) in
 every bench. The other cells are schematic transistors with estimated wire loads for the routes
-between them. Loop runs use the trim word at code 16 and the sequencer in Icarus. The corners
-are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and
-cap low).
+between them. Loop runs use the trim word at code 16 and the sequencer in Icarus; the trim and
+VCO benches use the 27 C code of each process (14 at tt, 23 at ss, 7 at ff). The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap
+low).
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
-| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.47, 0, 0.31 | 0.63, 0, 0.78 | 0.47, 0, 0.47 | loop |
-| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0.16 to 0.78 | | | loop |
+| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.47, 0, 0.63 | 0.47, 0.16, 0.31 | 0, 0.16, 0.16 | loop |
+| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0 to 0.94 | | | loop |
 | PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop |
-| settle window against final mean, worst vin (% FS) | 3 | 0.31 | 0.78 | 0.47 | loop |
-| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 11 | 3, 9 | 4, 10 | loop |
-| code rms about its mean, worst vin | | 0.66 | 0.70 | 0.57 | loop |
-| VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.70 | 1.51 | loop |
-| common VCO frequency in the loop at vin = 0, code 16 (MHz) | | 24.8 | 19.8 | 24.4 | loop |
-| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.78 | 2.34 | 0.63 | overload |
-| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.047 | | 39.7 | powerdown |
-| VCO frequency error after trim, 1.8 V, 27 C (%) | 3 | 0.42 (code 16) | 1.11 (code 23) | 0.02 (code 9) | trim |
-| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -50.1 | -53.3 | -44.3 (listed) | vco |
-| VCO count difference before 15 edges a clock | 12 min | 15.0 | 14.7 | 14.2 | vco |
-| VCO saturated frequency (MHz) | 66 max | 63.2 | 52.9 | 55.0 | vco |
-| VCO Kv and V-to-F delay, 27 C code (MHz/V, ns) | | 147, 4.2 | 124, 3.1 | 119, 4.7 | vco |
+| settle window against final mean, worst vin (% FS) | 3 | 0.16 | 0.47 | 0.47 | loop |
+| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 11 | 2, 9 | 6, 12 | loop |
+| code rms about its mean, worst vin | | 0.89 | 0.72 | 1.12 | loop |
+| VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.69 | 1.50 | loop |
+| common VCO frequency in the loop at vin = 0, code 16 (MHz) | | 26.0 | 18.8 | 29.7 | loop |
+| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.94 | 2.50 | 0.16 | overload |
+| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown |
+| VCO frequency error after trim, 1.8 V, 27 C (%) | 3 | 0.32 (code 14) | 0.08 (code 23) | 0.56 (code 7) | trim |
+| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -51.8 | -68.6 | -45.4 | vco |
+| VCO count difference before 15 edges a clock | 12 min | 14.5 | 14.2 | 14.9 | vco |
+| VCO saturated frequency (MHz) | 66 max | 62.4 | 53.4 | 58.4 | vco |
+| VCO Kv and V-to-F delay, 27 C code (MHz/V, ns) | | 132, 3.2 | 118, 2.4 | 110, 3.6 | vco |
 | CMFB phase margin, Tian probe (deg) | 60 min | 80.3 | 85.6 | 75.0 | cmfb |
 | CMFB step overshoot (%) | | 0.96 | 0.86 | 1.02 | cmfb |
 | Gm-C DC gain (dB) | 40 min | 47.0 | 46.6 | 45.7 | cmfb |
 | tail margin at 0.83 V input CM (mV) | 50 min | 101 | 116 | 51 | cmfb |
 | thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 72.3 | 73.1 | 71.7 | noise |
 | same from 10 Hz (dB) | | 72.1 | 72.9 | 71.5 | noise |
-| bias start-up, enable and supply ramp (ns) | 300 | 212 | 274 | 187 | startup |
+| bias start-up, enable and supply ramp (ns) | 300 | 228 | 288 | 201 | startup |
 | quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer |
 | sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic |
 
-The start-up figures come from `signoff sim signoff/norsigma.toml startup --corner C` on commit
-a3cb7bc. In the CI run above the bench's DC solution failed to converge at tt and ss_cold
-with both VCO rings running, and the bench now holds the VCOs disabled for it (doc/failures.md).
-The CMFB figures are those of the extracted frontend (both configurations run the same deck).
+The VCO, trim, noise, start-up, power-down, quantizer and logic benches use no drawn cell, so
+their figures are schematic. The CMFB figures are those of the extracted frontend (both
+configurations run the same deck), and every loop and overload figure includes it. The VCO's
+third harmonic at ff_hot meets its row by 0.4 dB, less than the 0.8 dB that separates the two
+tightest simulator settings tried (doc/vco_bench.md).
 
 The frontend signs off on its own: `signoff run signoff/frontend.toml` gives SIGNOFF PASS with
 zero DRC errors (Magic and the PDK's KLayout deck), an LVS match and pex, 55,620 um2, and its
-planted layout fault caught. Its picture is doc/frontend_layout.png.
+planted layout fault caught. Its picture is doc/frontend_layout.png. Both planted faults of
+signoff/norsigma.toml (clamp_late in the sequencer, trim_tail_double in the VCO) are caught.
 
 The Python model, its SNDR rows, the agreement bench, the production trim script and the
-sequencer's OpenROAD flow are not built yet. The VCO supply drift, the ff_hot VCO linearity and
-the other open items are listed in `signoff/pending`, which CI prints. Records outside CI:
-doc/loop_timing.md (run cost and the accuracy check), doc/loop_extremes.md (the loop at
-+/-0.9 FS), doc/crossed_corners.md, doc/mismatch.md and doc/vco_drift.md (still the first-cut
-cell, not rerun on the second).
+sequencer's OpenROAD flow are not built yet. These and the other open items are listed in
+`signoff/pending`, which CI prints. Records outside CI: doc/loop_timing.md (run cost and the
+accuracy check), doc/trim_timing.md, doc/vco_bench.md, doc/loop_extremes.md (the loop at
++/-0.9 FS), doc/crossed_corners.md, doc/mismatch.md and doc/vco_drift.md, each naming the
+command that made it.
 
 ## Pins
 
@@ -101,12 +104,13 @@ rest on a fresh machine:
 Other targets, outside CI: `make layout` (build/gds/frontend.gds from layout/frontend.tcl),
 `make layout-png`, `make loop-extremes`, `make mismatch`, `make crossed` and `make vco-drift`.
 
-`bash .ci/run` installs what it uses and runs `make test`, as CI does. One whole `bash .ci/run` on a clean clone of commit 41e6cfd, with an empty HOME, took
-73 min 51 s on 8 cores (signoff's spec group 69 min, 16 loop-deck runs of about 25 minutes each
-side by side), over the 30 minutes that CI aims at. It ended SIGNOFF FAIL on two items that the
-commits after it mend: bias_startup at tt and ss_cold (the DC solution above) and the planted
-trim fault (its tt run stopped the ring at code 0, an error rather than a catch). The whole run
-was not repeated on the mended commit. Only a
+`bash .ci/run` installs what it uses and runs `make test`, as CI does. One whole `bash .ci/run`
+on a clean clone of commit 20f2b0c, with an empty HOME, took 23 min 19 s on this 8-core machine
+(signoff's spec group 22.6 minutes, 16 loop-deck runs of 6 to 9 minutes each side by side). It
+ended SIGNOFF PASS for signoff/frontend.toml and SIGNOFF OPEN for signoff/norsigma.toml, whose
+six open rows (the model, the agreement bench and the flow) are all on the pending list. The
+same machine ran a loop transient about three times faster on this day than on earlier ones
+(doc/loop_timing.md), so an earlier CI run of the second cut took 73 min 51 s. Only a
 `SIGNOFF PASS` verdict is a sign-off. `SIGNOFF OPEN` means that every failing row is on the
 pending list.
 

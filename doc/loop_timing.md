@@ -129,3 +129,8 @@ took 69 minutes and the whole `.ci/run` 73 min 51 s, so a loop-deck run there co
 20 minutes a corner beside the loop runs; it now runs two to four short trap runs, 23 to 34 s of
 CPU a corner alone (doc/trim_timing.md). The frontend's configuration (DRC, LVS, extraction and
 the cmfb bench at three corners) takes about 10 s.
+
+The clean-clone run of commit 20f2b0c (third-cut VCO) took 23 min 19 s on the same 8 cores, on
+a day when a single loop run took 7.7 minutes: the spec group took 22.6 minutes, the loop runs
+8.2 to 9.1 minutes each side by side and the three overload runs 6.3 to 7.6 minutes. The other
+benches ran beside them.

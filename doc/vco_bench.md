@@ -37,15 +37,16 @@ the tight settings.
 
 ## The third cut at the tight settings
 
-`signoff sim signoff/norsigma.toml vco --corner C --samples 0 -j 1` on the committed bench and
-cell, with the 27 C codes 14, 23 and 7:
+The vco bench in the clean-clone CI run of commit 20f2b0c (`signoff run
+signoff/norsigma.toml`, the same deck as `signoff sim signoff/norsigma.toml vco --corner C`),
+with the 27 C codes 14, 23 and 7:
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 | --- | --- | --- | --- | --- |
-| third harmonic (dB) | -51.7 | -68.6 | -45.4 | at most -45 |
+| third harmonic (dB) | -51.8 | -68.6 | -45.4 | at most -45 |
 | reach (edges) | 14.46 | 14.19 | 14.88 | at least 12 |
 | saturated frequency (MHz) | 62.4 | 53.4 | 58.4 | at most 66 |
 | Kv (MHz/V) | 131.8 | 117.8 | 110.3 | 100 to 200 |
-| f0 (MHz) | 24.78 | 22.22 | 24.00 | |
-| V-to-F delay (ns) | 3.01 | 2.35 | 3.56 | |
-| VCO current (uA) | 62.8 | 47.6 | 108.7 | |
+| f0 (MHz) | 24.79 | 22.22 | 24.00 | |
+| V-to-F delay (ns) | 3.19 | 2.35 | 3.56 | |
+| VCO current (uA) | 62.9 | 47.6 | 108.7 | |
