@@ -25,11 +25,12 @@ loop: deps build layout
 .PHONY: loop-extremes
 loop-extremes: build layout
 	mkdir -p build/extremes
-	for corner in ss_cold ff_hot; do \
+	@# both corners run even when the first misses a row, and the target then fails
+	failed=0; for corner in ss_cold ff_hot; do \
 	  signoff sim signoff/norsigma.toml loop --corner $$corner --at vin=-0.9,0.9 --samples 0 -j 2 \
-	    > build/extremes/$$corner.log 2>&1; status=$$?; \
-	  cat build/extremes/$$corner.log; [ $$status -eq 0 ] || exit 1; \
-	done
+	    > build/extremes/$$corner.log 2>&1 || failed=1; \
+	  cat build/extremes/$$corner.log; \
+	done; exit $$failed
 
 pytest: deps build
 	$(PYTHON) -m pytest -q tests

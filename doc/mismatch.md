@@ -5,7 +5,7 @@ Each bench below ran 30 times at tt (1.8 V, 27 C) on the schematic, every run wi
 draw of device mismatch from signoff's fixed seeds. The worst value is the sample farthest from
 its budget (or from zero where there is none). The runs came from:
 
-    signoff sim tb/mismatch/mismatch.toml cmfb vco --corner tt --samples 30 -j 1
+    signoff sim tb/mismatch/mismatch.toml cmfb vco --corner tt --samples 30 -j 6
 
 ## cmfb bench
 
@@ -21,6 +21,6 @@ its budget (or from zero where there is none). The runs came from:
 
 | Figure | Unit | Mean | Sigma | Worst | Budget | Samples outside |
 |---|---|---|---|---|---|---|
-| f0 of VCO P against VCO N | % | 1.57 | 8.04 | 18.4 | none | 0 |
-| Kv of VCO P against VCO N | % | 0.821 | 4.35 | 9.12 | none | 0 |
-| f0 of VCO P | MHz | 25 | 2.3 | 33.3 | none | 0 |
+| f0 of VCO P against VCO N | % | 1.17 | 12.4 | 26.2 | none | 0 |
+| Kv of VCO P against VCO N | % | -0.68 | 3.8 | -7.76 | none | 0 |
+| f0 of VCO P | MHz | 24.6 | 2.41 | 30 | none | 0 |
