@@ -110,7 +110,9 @@ on a clean clone of commit 20f2b0c, with an empty HOME, took 23 min 19 s on this
 ended SIGNOFF PASS for signoff/frontend.toml and SIGNOFF OPEN for signoff/norsigma.toml, whose
 six open rows (the model, the agreement bench and the flow) are all on the pending list. The
 same machine ran a loop transient about three times faster on this day than on earlier ones
-(doc/loop_timing.md), so an earlier CI run of the second cut took 73 min 51 s. Only a
+(doc/loop_timing.md), so an earlier CI run of the second cut took 73 min 51 s. The commits
+after 20f2b0c change documents, the text of signoff/pending and the `make loop-extremes` target,
+and of these CI only prints signoff/pending; the whole run was not repeated on them. Only a
 `SIGNOFF PASS` verdict is a sign-off. `SIGNOFF OPEN` means that every failing row is on the
 pending list.
 
