@@ -2,7 +2,6 @@
 """VCO common-frequency drift over supply and temperature with the 27 C trim code."""
 import argparse
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tb"))
@@ -79,11 +78,10 @@ def frequency(process, temp, vdd, code, workdir, vco=os.path.join(ROOT, "cells",
     deck = os.path.join(workdir, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(text)
-    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
-    log = run.stdout + run.stderr
+    returncode, log = trim.run_ngspice(deck, workdir)
     with open(os.path.join(workdir, name + ".log"), "w") as handle:
         handle.write(log)
-    if run.returncode != 0:
+    if returncode != 0:
         raise trim.TrimError(f"ngspice failed for {name}")
     value = trim.read_frequency(log)
     print(f"{name}: {value / 1e6:.3f} MHz", file=sys.stderr)
@@ -136,7 +134,7 @@ def main():
                                      f=trimmed / 1e6, err=deviation_pct(trimmed),
                                      f16=mid / 1e6, err16=deviation_pct(mid)))
         worst_trim, worst_code16 = worst(rows)
-    except trim.TrimError as failure:
+    except trim.SpiceError as failure:
         print(f"vco_drift: {failure}", file=sys.stderr)
         return 1
 

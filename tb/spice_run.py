@@ -94,6 +94,15 @@ def read_figures(log, names):
     return values
 
 
+def run_ngspice(deck, workdir):
+    """(exit code, stdout and stderr) of one batch run of deck in workdir."""
+    try:
+        run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
+    except OSError as failure:
+        raise SpiceError(f"cannot start ngspice: {failure}")
+    return run.returncode, run.stdout + run.stderr
+
+
 def simulate(deck_path, name, workdir, root, header, netlist, params=None):
     """Expand the project's deck_path into workdir/name.sp, run it there and return its log.
 
@@ -112,15 +121,11 @@ def simulate(deck_path, name, workdir, root, header, netlist, params=None):
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(expand(deck, root, header, netlist, params, supplied))
-    try:
-        run = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    except OSError as failure:
-        raise SpiceError(f"cannot start ngspice: {failure}")
-    log = run.stdout + run.stderr
+    returncode, log = run_ngspice(path, workdir)
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(log)
-    if run.returncode != 0:
-        raise SpiceError(f"ngspice failed in {name} (exit {run.returncode})")
+    if returncode != 0:
+        raise SpiceError(f"ngspice failed in {name} (exit {returncode})")
     if re.search(r"^\s*Error", log, re.MULTILINE):
         raise SpiceError(f"ngspice reported an error in {name}")
     return log

@@ -3,8 +3,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spice_run import SpiceError, environment, run_ngspice  # noqa: E402
 
 TARGET_HZ = 25e6
 CODES = 32
@@ -14,7 +16,7 @@ EDGES = 2
 FLOORS_HZ = (16e6, 5e6)
 
 
-class TrimError(Exception):
+class TrimError(SpiceError):
     pass
 
 
@@ -176,11 +178,6 @@ def write_deck(path, code, vdd, root, header, netlist, stop):
         handle.write(text)
 
 
-def run_ngspice(deck, workdir):
-    run = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
-    return run.returncode, run.stdout + run.stderr
-
-
 ABORTED = re.compile(r"Timestep too small|simulation\(s\) aborted")
 SHORT = re.compile(r"^\s*Error: measure\s+t(first|last)\b.*out of interval", re.MULTILINE)
 # lines that follow a missing edge
@@ -219,17 +216,14 @@ def simulate(code, workdir, vdd, root, header, netlist):
 
 def main():
     try:
-        workdir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as missing:
-        print(f"trim: environment not set: {missing}", file=sys.stderr)
+        workdir, header, netlist, vdd = environment()
+    except SpiceError as missing:
+        print(f"trim: {missing}", file=sys.stderr)
         return 2
     root = os.getcwd()
     try:
         code, frequency = search_code(lambda c: simulate(c, workdir, vdd, root, header, netlist))
-    except TrimError as failure:
+    except SpiceError as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
     if code in (0, CODES - 1):
