@@ -111,8 +111,10 @@ ended SIGNOFF PASS for signoff/frontend.toml and SIGNOFF OPEN for signoff/norsig
 six open rows (the model, the agreement bench and the flow) are all on the pending list. The
 same machine ran a loop transient about three times faster on this day than on earlier ones
 (doc/loop_timing.md), so an earlier CI run of the second cut took 73 min 51 s. The commits
-after 20f2b0c change documents, the text of signoff/pending and the `make loop-extremes` target,
-and of these CI only prints signoff/pending; the whole run was not repeated on them. Only a
+after 20f2b0c change documents, the text of signoff/pending, the `make loop-extremes` target,
+and tb/trim.py and scripts/vco_drift.py, which now call the shared ngspice runner of
+tb/spice_run.py (checked by pytest and by the trim bench at tt, which gave the same code 14 and
+0.3196 %); the whole run was not repeated on them. Only a
 `SIGNOFF PASS` verdict is a sign-off. `SIGNOFF OPEN` means that every failing row is on the
 pending list.
 
