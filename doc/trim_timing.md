@@ -27,7 +27,8 @@ from 15 to 16 at tt, 0.18 MHz from 21 to 22 at ss_cold). A slope from two neighb
 be off by a factor of four, so when the known codes all lie on one side of the target the line is
 drawn through the widest pair. Bit 0 has since become half a unit on each side, so every step is
 now about 0.5 to 0.8 MHz (tt codes 14, 15, 16: 24.92, 25.60, 26.19 MHz; ss_cold codes 22, 23,
-24: 24.45, 24.98, 25.45 MHz), and the search keeps its widest-pair rule. Over
+24: 24.45, 24.98, 25.45 MHz, from `signoff sim signoff/norsigma.toml trim --corner C --samples 0
+-j 1`), and the search keeps its widest-pair rule. Over
 the 56 tables of tests/test_trim.py (straight, curved, and with this uneven bit 0) the search
 needs two to four codes, 3.4 on average when 25 MHz lies inside the range.
 
