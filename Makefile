@@ -32,6 +32,15 @@ loop-extremes: build layout
 	  cat build/extremes/$$corner.log; \
 	done; exit $$failed
 
+# the whole loop at tt with a -3 dBFS tone for 1,024 clocks after READY, and the model on the
+# same record (about an hour on one core), recorded in doc/spectrum.md
+SPECTRUM_RUN = signoff sim tb/spectrum/spectrum.toml loop params --corner tt --at vin=0 \
+  --at tone=0.70795 --at ftone=292968.75 --at tstop=11.4u --samples 0 -j 2 --out build/spectrum
+.PHONY: spectrum
+spectrum: build layout
+	$(SPECTRUM_RUN)
+	$(PYTHON) scripts/spectrum.py build/spectrum --command "$(SPECTRUM_RUN)"
+
 pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
@@ -50,6 +59,11 @@ layout:
 	rm -f build/gds/frontend.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl < /dev/null > build/gds/frontend.log 2>&1 || (tail -20 build/gds/frontend.log; exit 1)
 	test -s build/gds/frontend.gds
+
+# sequencer through the stock ORFS flow, output in build/flow
+.PHONY: flow
+flow:
+	sh flow/run.sh
 
 # picture of the frontend layout for the documents
 layout-png: layout
@@ -81,6 +95,37 @@ crossed:
 	-signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed
 	$(PYTHON) scripts/crossed_corners.py build/crossed --benches $(CROSSED_BENCHES) \
 	  --command "signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) -j $(JOBS)"
+
+# VCO frequency at nine trim codes for each process at 1.8 V and 27 C (doc/trim_curve.md)
+TRIM_CURVE_COMMAND = signoff sim tb/trim_curve/trim_curve.toml trim_curve --samples 0 -j 1 --out build/trim_curve
+.PHONY: trim-curve
+trim-curve: layout
+	$(TRIM_CURVE_COMMAND)
+	$(PYTHON) scripts/trim_curve.py record build/trim_curve --command "$(TRIM_CURVE_COMMAND)"
+
+# doc/datasheet.md results and doc/plots/ from a signoff run. The transistor spectrum of make
+# spectrum is used when build/spectrum holds it; a folder named in SPECTRUM_OUT must hold it.
+SIGNOFF_OUT ?= build/signoff/norsigma
+SPECTRUM_OUT ?=
+MODEL_PARAMS ?=
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_OUT) $(SPECTRUM_OUT) $(if $(MODEL_PARAMS),--params $(MODEL_PARAMS))
+
+# the trim bench at each corner, then clamped against released frequency at the code it found
+# (doc/trim_release.md), about an hour and a half
+TRIM_CORNERS ?= tt ss_cold ff_hot
+.PHONY: trim-release
+trim-release: build layout
+	rm -rf build/trim_release build/trim_record
+	mkdir -p build/trim_release
+	@# every corner runs even when one misses the row, and the target then fails
+	failed=0; for corner in $(TRIM_CORNERS); do \
+	  signoff sim signoff/norsigma.toml trim --corner $$corner --samples 0 -j 1 --out build/trim_release/$$corner \
+	    > build/trim_release/$$corner.log 2>&1 || failed=1; \
+	  cat build/trim_release/$$corner.log; \
+	done; \
+	$(PYTHON) scripts/trim_release.py build/trim_release --corners $(TRIM_CORNERS) && exit $$failed
 
 clean:
 	rm -rf build

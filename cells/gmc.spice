@@ -5,8 +5,10 @@
 XM1 C1 SP S1 VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
 XM2 C2 SN S2 VSS sky130_fd_pr__nfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.6 ps=180.6
 * 45 um2 each for flicker, W/L 180 keeps Vgs low for tail headroom
-XRS S1 S2 VSS sky130_fd_pr__res_high_po w=1 l=10.5
-* about 3.8 kOhm between the sources brings Gm down to near 0.35 mS
+XRS S1 S2 VSS sky130_fd_pr__res_high_po w=1 l=3
+* 1.35 kOhm between the sources sets Gm near 0.33 mS a side (0.67 mS differential). The
+* model put the SNDR at ff_hot about 5 dB higher than with 3.8 kOhm, where the VCO's third
+* harmonic ate the margin, and the loop stays stable with the measured V-to-F delay.
 
 * cascodes
 XM17 ON VC C1 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58

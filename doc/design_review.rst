@@ -109,22 +109,28 @@ Second review
    * - 2
      - The model's tone frequency was left open, so the SNDR row could pass with the VCO's third
        harmonic out of band or far below the loop gain.
-     - Not built yet. The model must take its tone at a coherent bin just below 333 kHz and at
-       one low frequency and report the lower SNDR.
-     - signoff/pending (model)
+     - The model bench runs a -3 dBFS tone at bin 217 of 65536 (331.1 kHz, its third harmonic
+       at 993 kHz) and at bin 33 (50.4 kHz), and sndr_db is the lower. The 331 kHz tone is the
+       lower at every corner, and on the second-cut Gm it missed 62 dB at ff_hot (59.9 dB, 62.8
+       once the stopped-ring levels left the VCO fit). The pair's degeneration went from 3.8 to
+       1.35 kOhm, which doubles Gm (doc/model.md, doc/failures.md).
+     - model bench (sndr_model, sqnr_mismatch) at every corner
    * - 3
      - The production trim count was undefined, and the trim row bypassed the script that will
        set the code.
-     - Not built yet. The count is sum(DP) + sum(DN) over a stated number of clocks after READY
-       at zero input and code 16, and the trim row must take its code from that script with
-       the clamp released.
-     - signoff/pending (production trim script)
+     - scripts/production_trim.py maps sum(DP) + sum(DN) over 32 clocks after READY, at zero
+       input and code 16 with the clamp released, to the code, and fails on a count outside
+       the trim range or one that is not a whole number. The trim bench reads that count from
+       the loop deck, takes the script's code and judges the released loop's frequency at that
+       code (doc/trim_timing.md, doc/trim_release.md). The model bench takes its code the same
+       way.
+     - trim bench (vco_trim) at every process; tests/test_production_trim.py
    * - 4
      - A floating node in power-down drifts over milliseconds, so a 2 us hold sees leakage only.
-     - Still open. A hold of milliseconds made the powerdown transient too slow for CI, so the
-       bench holds 2 us as before. The DC solution with PD high and the clock stopped low and
-       high is listed in signoff/pending.
-     - signoff/pending (powerdown_floating)
+     - A hold of milliseconds made the powerdown transient too slow for CI, so the bench holds
+       2 us and also solves the DC operating point with PD high and the clock stopped low and
+       high (see the last table, row 4).
+     - powerdown bench (powerdown_current, powerdown_current_hot)
 
 Review of the first cut
 -----------------------

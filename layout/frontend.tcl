@@ -357,7 +357,7 @@ mos dummy_left $nlvt 5 0.5 1 {VSS VSS VSS VSS}
 mos xgmc_xm1a $nlvt 5 0.5 9 {xgmc_c1 SP xgmc_s1 VSS}
 mos xgmc_xm2a $nlvt 5 0.5 9 {xgmc_c2 SN xgmc_s2 VSS}
 set axis_left $cursor
-res xgmc_xrs 1 10.5 {xgmc_s1 xgmc_s2}
+res xgmc_xrs 1 3 {xgmc_s1 xgmc_s2}
 set axis [expr {($axis_left + $cursor) / 2}]
 mos xgmc_xm2b $nlvt 5 0.5 9 {xgmc_c2 SN xgmc_s2 VSS} 1
 mos xgmc_xm1b $nlvt 5 0.5 9 {xgmc_c1 SP xgmc_s1 VSS} 1

@@ -12,6 +12,8 @@ norsigma loop: whole core and sequencer converting a DC input
 .param rsource=100
 .param vstart={vin}
 .param tstep=800n
+.param tone=0
+.param ftone=292.96875k
 .param bit0={vdd*(trim-2*floor(trim/2))}
 .param bit1={vdd*(floor(trim/2)-2*floor(trim/4))}
 .param bit2={vdd*(floor(trim/4)-2*floor(trim/8))}
@@ -27,9 +29,13 @@ Vrefn vrefn_src 0 {vrefn}
 Rrefn vrefn_src vrefn 5
 
 * differential input, 0.6 V peak full scale, stepping from vstart to vin at tstep
-Vinp inp_src 0 pwl(0 {vcm+0.3*vstart} {tstep} {vcm+0.3*vstart} {tstep+10n} {vcm+0.3*vin})
+* A tone (peak, as a fraction of FS) rides on it for the spectrum record. It is zero in every
+* row, and a sine source adds no breakpoints.
+Vinp inp_dc 0 pwl(0 {vcm+0.3*vstart} {tstep} {vcm+0.3*vstart} {tstep+10n} {vcm+0.3*vin})
+Vtonep inp_src inp_dc sin(0 {0.3*tone} {ftone})
 Rinp inp_src inp {rsource}
-Vinn inn_src 0 pwl(0 {vcm-0.3*vstart} {tstep} {vcm-0.3*vstart} {tstep+10n} {vcm-0.3*vin})
+Vinn inn_dc 0 pwl(0 {vcm-0.3*vstart} {tstep} {vcm-0.3*vstart} {tstep+10n} {vcm-0.3*vin})
+Vtonen inn_src inn_dc sin(0 {-0.3*tone} {ftone})
 Rinn inn_src inn {rsource}
 
 * 100 MHz clock, power-down and trim

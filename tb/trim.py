@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
-"""VCO trim search on bias, clamped frontend and one VCO."""
+"""VCO trim: the production count on the loop deck, then the free-running frequency at its code."""
 import math
 import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
+import loop_post  # noqa: E402
+import production_trim  # noqa: E402
+import spice_run  # noqa: E402
 from spice_run import SpiceError, environment, run_ngspice  # noqa: E402
 
 TARGET_HZ = 25e6
@@ -214,6 +219,179 @@ def simulate(code, workdir, vdd, root, header, netlist):
     return frequency
 
 
+# production count
+LOOP_DECK = "tb/loop.sp"
+SEQUENCER = "build/sequencer.vvp"
+PRODUCTION_VDD = 1.8
+PRODUCTION_TEMP = 27
+# READY rises 1076 ns into the loop deck at every corner, because the sequencer counts clocks.
+READY_NS = 1080
+MARGIN_NS = 40
+
+# In doc/trim_release.md the released ring runs 0.6 to 0.8 % slower than the clamped one, more
+# than the 0.5 % that would let the short clamped deck stand in. So the final frequency comes
+# from a second loop run at the found code, and the clamped deck only guards against a fold.
+RELEASED_FINAL = True
+FOLD_LIMIT = 0.05
+# A ring above 50 MHz passes more than 15 edges a clock, and its count folds.
+COUNT_LIMIT_HZ = 15 * 100e6 / 30 * (1 - FOLD_LIMIT)
+
+
+class OutOfRange(TrimError):
+    def __init__(self, message, count, nearest):
+        super().__init__(message)
+        self.count = count
+        self.nearest = nearest
+
+
+def production_header(header, path):
+    """Copy header to path at 1.8 V and 27 C with vin = 0, the conditions of the production count."""
+    try:
+        with open(header) as handle:
+            lines = handle.read().splitlines()
+    except OSError as missing:
+        raise TrimError(f"cannot read the header {header}: {missing}")
+    out, temps, supplies = [], 0, 0
+    for line in lines:
+        stripped = line.strip().lower()
+        if re.match(r"^\.temp\s+\S+$", stripped):
+            line, temps = f".temp {PRODUCTION_TEMP}", temps + 1
+        elif re.match(r"^\.param\s+vdd\s*=\s*\S+$", stripped):
+            line, supplies = f".param vdd={PRODUCTION_VDD}", supplies + 1
+        elif re.match(r"^\.param\s+vin\s*=", stripped):
+            continue
+        elif stripped.startswith(".temp") or re.match(r"^\.param\b.*\bvdd\s*=", stripped):
+            raise TrimError(f"unexpected line in the header {header}: {line.strip()}")
+        out.append(line)
+    if temps != 1 or supplies != 1:
+        raise TrimError(f"the header {header} has {temps} .temp and {supplies} vdd lines, not one each")
+    out.insert(0, f"* production count: {PRODUCTION_VDD} V, {PRODUCTION_TEMP} C, vin = 0")
+    out.append(".param vin=0")
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+
+
+def loop_stop_ns(clocks):
+    return READY_NS + clocks * 10 + MARGIN_NS
+
+
+def count_after_ready(table, clocks, vdd):
+    """sum(DP) + sum(DN) at the first `clocks` rising clock edges after READY."""
+    time = loop_post.column(table, "time")
+    level = vdd / 2
+    ready = loop_post.crossings(time, loop_post.column(table, "v(ready)"), level, rising=True)
+    if len(ready) == 0:
+        raise TrimError("READY never rises in the loop run")
+    edges = loop_post.crossings(time, loop_post.column(table, "v(clk)"), level, rising=True)
+    after = edges[edges > ready[0]][:clocks]
+    if len(after) < clocks:
+        raise TrimError(f"{len(after)} clocks after READY in the loop run, {clocks} needed")
+    plus = loop_post.side_counts(table, "dp", after, level)
+    minus = loop_post.side_counts(table, "dn", after, level)
+    return int(plus.sum() + minus.sum())
+
+
+def run_loop(name, workdir, root, header, netlist, params):
+    """Expand the loop deck into workdir/name.sp and run it, as spice_run.simulate does.
+
+    ngspice lowercases the sim_args path of d_cosim, so a project root with capitals loses the
+    sequencer. The deck is pointed at a link in the run folder instead.
+    """
+    try:
+        with open(os.path.join(root, LOOP_DECK)) as handle:
+            deck = handle.read()
+        with open(netlist) as handle:
+            supplied = spice_run.subcircuits(handle.read())
+    except OSError as missing:
+        raise TrimError(f"cannot read the loop deck or the netlist: {missing}")
+    text = spice_run.expand(deck, root, header, netlist, params, supplied)
+
+    sequencer = os.path.join(root, SEQUENCER)
+    link = os.path.join(workdir, "sequencer.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(sequencer, link)
+    text = text.replace(f'"{sequencer}"', '"sequencer.vvp"')
+
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    returncode, log = run_ngspice(path, workdir)
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if returncode != 0:
+        raise TrimError(f"ngspice failed in {name} (exit {returncode})")
+    if re.search(r"^\s*Error|Unable to open", log, re.MULTILINE):
+        raise TrimError(f"ngspice reported an error in {name}")
+
+
+def loop_table(workdir, header, netlist, root, code, clocks, name):
+    """Table of the loop deck at a trim code, run long enough to count `clocks` clocks after READY.
+
+    The deck runs with vin = 0 and the clamp released as usual. header must hold vin and run at
+    1.8 V (production_header writes one).
+    """
+    # the deck always writes loop.dat, and a table left by an earlier run must not stand in
+    written = os.path.join(workdir, "loop.dat")
+    table_path = os.path.join(workdir, f"{name}.dat")
+    for path in (written, table_path):
+        if os.path.exists(path):
+            os.remove(path)
+    run_loop(name, workdir, root, header, netlist, {"trim": code, "tstop": f"{loop_stop_ns(clocks)}n"})
+    if not os.path.exists(written):
+        raise TrimError(f"the loop run {name} wrote no loop.dat")
+    os.replace(written, table_path)
+    return read_loop_table(table_path)
+
+
+def read_loop_table(path):
+    try:
+        return loop_post.read_table(path)
+    except loop_post.MeasureError as garbled:
+        raise TrimError(str(garbled))
+
+
+def loop_count(workdir, header, netlist, root, code, clocks, name):
+    """Count of the loop deck at a trim code over `clocks` clocks after READY."""
+    table = loop_table(workdir, header, netlist, root, code, clocks, name)
+    return count_after_ready(table, clocks, PRODUCTION_VDD)
+
+
+def production_code(workdir, header, netlist, root):
+    """(code, count) that production sets for the header's process, at 1.8 V and 27 C.
+
+    A count outside the trim range raises OutOfRange, which carries the count and the nearer
+    end code.
+    """
+    path = os.path.join(workdir, "production_header.spice")
+    production_header(header, path)
+    count = loop_count(workdir, path, netlist, root, production_trim.MIDDLE, production_trim.CLOCKS,
+                       "production")
+    print(f"production count {count} at code {production_trim.MIDDLE}", file=sys.stderr)
+    try:
+        return production_trim.code_for_count(count), count
+    except production_trim.TrimRangeError as outside:
+        raise OutOfRange(str(outside), outside.count, outside.nearest)
+
+
+def released_frequency(code, workdir, header, netlist, root):
+    path = os.path.join(workdir, "production_header.spice")
+    production_header(header, path)
+    count = loop_count(workdir, path, netlist, root, code, production_trim.CLOCKS, f"released_{code}")
+    return production_trim.frequency_hz(count)
+
+
+def check_fold(clamped, released):
+    """Raise TrimError when the loop count and the ring's own period disagree.
+
+    A ring above 50 MHz passes more than 15 edges a clock, so its count folds and can read
+    near 25 MHz. The clamped deck times the ring's period and cannot fold.
+    """
+    if abs(released - clamped) > FOLD_LIMIT * clamped:
+        raise TrimError(f"the loop count reads {released / 1e6:.3f} MHz and the clamped ring runs at "
+                        f"{clamped / 1e6:.3f} MHz: the count has folded")
+
+
 def main():
     try:
         workdir, header, netlist, vdd = environment()
@@ -222,12 +400,28 @@ def main():
         return 2
     root = os.getcwd()
     try:
-        code, frequency = search_code(lambda c: simulate(c, workdir, vdd, root, header, netlist))
+        try:
+            code, count = production_code(workdir, header, netlist, root)
+        except OutOfRange as outside:
+            # Production rejects such a die. The end code's frequency shows how far off it is,
+            # and that figure fails the row.
+            code, count = outside.nearest, outside.count
+            print(f"trim: {outside}, so production rejects the die (figure at end code {code})",
+                  file=sys.stderr)
+        clamped = simulate(code, workdir, vdd, root, header, netlist)
+        frequency = clamped
+        if RELEASED_FINAL and clamped < COUNT_LIMIT_HZ:
+            frequency = released_frequency(code, workdir, header, netlist, root)
+            print(f"f_clamped_mhz = {clamped / 1e6:.4f}")
+            check_fold(clamped, frequency)
+        elif RELEASED_FINAL:
+            print(f"trim: the ring runs at {clamped / 1e6:.3f} MHz at code {code}, beyond what a "
+                  f"count can read, so the clamped frequency stands", file=sys.stderr)
     except SpiceError as failure:
         print(f"trim: {failure}", file=sys.stderr)
         return 1
-    if code in (0, CODES - 1):
-        print(f"trim: code {code} is an end of the trim range", file=sys.stderr)
+    print(f"count = {count}")
+    print(f"f16_loop_mhz = {production_trim.frequency_hz(count) / 1e6:.4f}")
     print(f"code = {code}")
     print(f"f_trim_mhz = {frequency / 1e6:.4f}")
     print(f"f0_error_pct = {error_pct(frequency):.4f}")

@@ -1,0 +1,1 @@
+"""Time-domain model of the norsigma modulator and its figures."""

@@ -1,0 +1,256 @@
+"""Time-domain model of the loop, several lanes (tones or mismatch seeds) at once."""
+
+import dataclasses
+
+import numpy as np
+import scipy.linalg
+
+from .vco import EDGES_PER_PERIOD, STAGES, Curves
+
+COS, SIN, OP, VP, FP, UP, THETA_P, ON, VN, FN, UN, THETA_N = range(12)
+STATES = 12
+DAC_P, DAC_N, NOISE, GM3, RES_P, RES_N, ONE = range(STATES, STATES + 7)
+SIZE = STATES + 7
+
+# 1.25 ns at 100 MHz; halving it moves SNDR by far less than 0.5 dB (tests/test_model.py)
+SUBSTEPS = 4
+NOISE_SEED = 20250
+START_ONES = 8
+
+
+@dataclasses.dataclass(frozen=True)
+class Lane:
+    frequency_hz: float = 0.0    # 0 holds vin at amplitude
+    amplitude: float = 0.0       # vin peak, fraction of FS
+    mismatch_seed: int = None    # None leaves every unit at its nominal value
+
+
+@dataclasses.dataclass
+class Record:
+    code: np.ndarray     # D, shape (lanes, clocks)
+    count: np.ndarray    # edges each clock, shape (lanes, 2, clocks), VCO P then N
+
+
+def flagged(count):
+    """Clocks where either VCO's count reaches 15 (about to wrap) or 0, shape (lanes, clocks)."""
+    return np.any((count >= STAGES) | (count <= 0), axis=-2)
+
+
+def stage_toggles(previous, current):
+    """Edges n in (previous, current] on each stage; edge n toggles stage n mod 15."""
+    stage = np.arange(STAGES)
+    return (np.floor((current[..., None] - stage) / STAGES)
+            - np.floor((previous[..., None] - stage) / STAGES))
+
+
+def phase_bits(previous, current):
+    return (stage_toggles(previous, current) % 2).astype(np.int8)
+
+
+def unit_draws(params, seed):
+    if seed is None:
+        return np.zeros((2, STAGES))
+    return params.ru_sigma * np.random.default_rng(seed).standard_normal((2, STAGES))
+
+
+def summing_weights(params, draws):
+    """alpha = Rin's share of the summing-node conductance, beta = each unit's, per side."""
+    unit = 1 / (params.ru_ohm * (1 + draws) + params.ron_ohm)
+    total = 1 / params.rin_ohm + unit.sum(-1)
+    return 1 / params.rin_ohm / total, unit / total[..., None]
+
+
+def capacitance_matrix(params):
+    vp_total = params.cc_f + params.cf_f + params.c2_f + STAGES * params.cu_f
+    return np.array([[params.cl_f + params.cc_f, -params.cc_f], [-params.cc_f, vp_total]])
+
+
+def rate_matrix(params, curves, alpha, omega, amplitude):
+    """F with dx/dt = F [x, w]: states x, held inputs w.
+
+    alpha holds one value per side; the input noise splits evenly over the two sides.
+    """
+    def unit(index):
+        row = np.zeros(SIZE)
+        row[index] = 1.0
+        return row
+
+    half_swing = params.full_scale_v / 2 * amplitude
+    sp = alpha[0] * (half_swing * unit(SIN) + unit(NOISE) / 2) + unit(DAC_P)
+    sn = -alpha[1] * (half_swing * unit(SIN) + unit(NOISE) / 2) + unit(DAC_N)
+    vd = sp - sn
+    inverse = np.linalg.inv(capacitance_matrix(params))
+
+    rates = np.zeros((STATES, SIZE))
+    rates[COS, SIN] = -omega
+    rates[SIN, COS] = omega
+
+    sides = ((OP, VP, FP, UP, THETA_P, RES_P, sp, 1.0, 0),
+             (ON, VN, FN, UN, THETA_N, RES_N, sn, -1.0, 1))
+    for out, vco_in, follower, delayed, theta, residual, summing, sign, side in sides:
+        rates[follower] = (params.follower_gain * summing - unit(follower)) / params.follower_tau_s
+        out_current = (sign * (params.gm_s * vd + unit(GM3)) - unit(out) / params.ro_ohm
+                       - (unit(out) - unit(vco_in)) / params.rb_ohm)
+        in_current = (unit(out) - unit(vco_in)) / params.rb_ohm + params.cf_f * rates[follower]
+        rates[out] = inverse[0, 0] * out_current + inverse[0, 1] * in_current
+        rates[vco_in] = inverse[1, 0] * out_current + inverse[1, 1] * in_current
+        rates[delayed] = (unit(vco_in) - unit(delayed)) / params.vco_tau_s
+        rates[theta] = EDGES_PER_PERIOD * (curves.f0_hz[side] * unit(ONE)
+                                           + curves.kv_hz_per_v[side] * unit(delayed)
+                                           + unit(residual))
+    return rates
+
+
+def step_matrix(rates, step):
+    augmented = np.zeros((SIZE, SIZE))
+    augmented[:STATES] = rates
+    return scipy.linalg.expm(augmented * step)[:STATES]
+
+
+class Loop:
+    def __init__(self, params, lanes, substeps=SUBSTEPS):
+        self.params = params
+        self.lanes = lanes
+        self.curves = Curves([params.vco_p, params.vco_n])
+        self.period = 1 / params.clock_hz
+        self.substep = self.period / 2 / substeps
+        self.substeps = substeps
+
+        draws = np.array([unit_draws(params, lane.mismatch_seed) for lane in lanes])
+        self.alpha, self.beta = summing_weights(params, draws)
+        self.omega = np.array([2 * np.pi * lane.frequency_hz for lane in lanes])
+        self.half_swing = np.array([params.full_scale_v / 2 * lane.amplitude for lane in lanes])
+        self.rates = np.array([rate_matrix(params, self.curves, a, w, lane.amplitude)
+                               for a, w, lane in zip(self.alpha, self.omega, self.lanes)])
+        self.step = np.array([step_matrix(r, self.substep) for r in self.rates])
+        self.to_middle = np.array([step_matrix(r, self.substep / 2)[[UP, UN]] for r in self.rates])
+        inverse = np.linalg.inv(capacitance_matrix(params))
+        self.charge_to_out, self.charge_to_in = inverse[0, 1], inverse[1, 1]
+
+    def dac_level(self, bits):
+        """DAC part of SP - VCM and SN - VCM, shape (lanes, 2)."""
+        p = self.params
+        levels = np.where(bits == 1, p.vrefn_v, p.vrefp_v)
+        return (self.beta * levels).sum(-1) + (self.alpha - 1) * p.vcm_v
+
+    def differential(self, sine, dac, noise):
+        return (self.alpha[:, 0] + self.alpha[:, 1]) * (self.half_swing * sine + noise / 2) \
+            + dac[:, 0] - dac[:, 1]
+
+    def cdac_jump(self, ones_before, ones_after):
+        """A bit at 1 takes its bottom plate from VDD to 0, which pulls VP down."""
+        charge = -self.params.cu_f * self.params.vdd_v * (ones_after - ones_before)
+        jump = np.zeros((len(self.lanes), STATES))
+        jump[:, [OP, ON]] = self.charge_to_out * charge
+        jump[:, [VP, VN]] = self.charge_to_in * charge
+        return jump
+
+    def run(self, clocks, noise=True, seed=NOISE_SEED):
+        p = self.params
+        lanes = len(self.lanes)
+        rng = np.random.default_rng(seed)
+        h = self.substep
+        jitter = p.jitter_s if noise else 0.0
+        thermal_rms = np.sqrt(p.noise_v2_hz / (2 * h)) if noise else 0.0
+        # white frequency noise: S_f = 2 (1 MHz)^2 L, a phase walk of S_f / 2 per second
+        walk_rms = EDGES_PER_PERIOD * np.sqrt(1e12 * 10 ** (p.phase_noise_dbc_hz / 10)
+                                              * self.period) if noise else 0.0
+        half_cos = np.cos(self.omega * h / 2)
+        half_sin = np.sin(self.omega * h / 2)
+
+        z = np.zeros((lanes, SIZE))
+        z[:, COS] = [1.0 if lane.frequency_hz else 0.0 for lane in self.lanes]
+        z[:, SIN] = 1.0 - z[:, COS]
+        z[:, THETA_P], z[:, THETA_N] = 0.25, 0.75
+        z[:, ONE] = 1.0
+        bits = np.zeros((lanes, 2, STAGES), dtype=np.int8)
+        bits[:, :, :START_ONES] = 1
+        z[:, [DAC_P, DAC_N]] = self.dac_level(bits)
+        position = np.floor(z[:, [THETA_P, THETA_N]])
+
+        code = np.zeros((lanes, clocks), dtype=np.int16)
+        count = np.zeros((lanes, 2, clocks), dtype=np.int16)
+        for k in range(clocks):
+            # rising edge: sample both rings
+            if walk_rms:
+                z[:, [THETA_P, THETA_N]] += walk_rms * rng.standard_normal((lanes, 2))
+            delayed = z[:, [UP, UN]]
+            late = jitter * rng.standard_normal((lanes, 1)) if jitter else 0.0
+            theta = z[:, [THETA_P, THETA_N]] + EDGES_PER_PERIOD * self.curves.frequency(delayed) * late
+            sample = np.floor(theta)
+            new_bits = phase_bits(position, sample)
+            count[:, :, k] = sample - position
+            position = sample
+            ones = new_bits.sum(-1)
+            code[:, k] = ones[:, 0] - ones[:, 1]
+
+            self.advance(z, rng, thermal_rms, half_cos, half_sin)
+
+            # falling edge: retimed bits to the RDAC and CDAC
+            old_inputs = z[:, STATES:].copy()
+            z[:, [DAC_P, DAC_N]] = self.dac_level(new_bits)
+            jump = self.cdac_jump(bits.sum(-1), ones)
+            bits = new_bits
+            if jitter:
+                late = jitter * rng.standard_normal((lanes, 1))
+                z[:, :STATES] += late * self.late_update_rates(old_inputs, z, jump)
+            z[:, :STATES] += jump
+
+            self.advance(z, rng, thermal_rms, half_cos, half_sin)
+        return Record(code, count)
+
+    def late_update_rates(self, old_inputs, z, jump):
+        """Change of the state per second of delay of a DAC update.
+
+        A late update leaves the old DAC level on for dt longer, so to first order the state
+        moves by dt (f_old - f_new), f being the rates just before and just after the update
+        (the CDAC jump included). Second-order terms are dropped, which is fine for ps of jitter.
+        """
+        new_inputs = z[:, STATES:].copy()
+        old_inputs = old_inputs.copy()
+        for inputs in (old_inputs, new_inputs):
+            dac = inputs[:, [DAC_P - STATES, DAC_N - STATES]]
+            inputs[:, GM3 - STATES] = self.params.gm3_a_per_v3 * self.differential(
+                z[:, SIN], dac, z[:, NOISE]) ** 3
+        return (np.einsum("lij,lj->li", self.rates[:, :, STATES:], old_inputs - new_inputs)
+                - np.einsum("lij,lj->li", self.rates[:, :, :STATES], jump))
+
+    def advance(self, z, rng, thermal_rms, half_cos, half_sin):
+        """Half a clock in sub-steps, the gm3 current and VCO residuals held over each.
+
+        Both are taken at the sub-step's middle. The sine is rotated there exactly, and the
+        delayed VCO inputs are predicted there by the linear part with the last residuals.
+        """
+        lanes = len(self.lanes)
+        for _ in range(self.substeps):
+            if thermal_rms:
+                z[:, NOISE] = thermal_rms * rng.standard_normal(lanes)
+            sine = z[:, SIN] * half_cos + z[:, COS] * half_sin
+            vd = self.differential(sine, z[:, [DAC_P, DAC_N]], z[:, NOISE])
+            z[:, GM3] = self.params.gm3_a_per_v3 * vd ** 3
+            middle = np.matmul(self.to_middle, z[:, :, None])[:, :, 0]
+            z[:, [RES_P, RES_N]] = self.curves.residual(middle)
+            z[:, :STATES] = np.matmul(self.step, z[:, :, None])[:, :, 0]
+
+
+def simulate(params, lanes, clocks, noise=True, substeps=SUBSTEPS, seed=NOISE_SEED):
+    return Loop(params, lanes, substeps).run(clocks, noise=noise, seed=seed)
+
+
+def pulse_edges(params, clocks):
+    """Extra edges of VCO P in each clock after one more P bit at 1 for the first clock, from
+    the linear part of the loop alone."""
+    model = Loop(params, [Lane()])
+    whole = step_matrix(model.rates[0], model.period)
+    jump = model.cdac_jump(np.zeros((1, 2)), np.array([[1.0, 0.0]]))[0]
+    z = np.zeros(SIZE)
+    z[:STATES] = jump
+    z[DAC_P] = model.beta[0, 0, 0] * (params.vrefn_v - params.vrefp_v)
+    theta = []
+    for clock in range(clocks):
+        z[:STATES] = whole @ z
+        if clock == 0:
+            z[:STATES] -= jump
+            z[DAC_P] = 0.0
+        theta.append(z[THETA_P])
+    return np.diff(theta, prepend=0.0)

@@ -164,3 +164,24 @@ went in. Blocks are in the order of the signal path.
 - **Crossed trim bench without the frontend.** tb/crossed/crossed.toml still listed gmc,
   follower and pinet after the trim bench stopped including cells/frontend.spice, so its trim
   runs failed at every crossing with an unknown subcircuit. It lists frontend now.
+- **SNDR short at the band edge.** The first model runs on the second-cut Gm gave 59.9 dB at
+  ff_hot against 62 for the tone just below 333 kHz (62.8 dB on a short run once the fit below
+  was fixed), while the 50 kHz tone read 71 dB. Runs with linear VCO curves reached 72 dB, so
+  the VCOs' third harmonic near 1 MHz set it, where the loop gain ahead of the VCOs is lowest.
+  The pair's degeneration resistor went from 3.8 to 1.35 kOhm, which doubles Gm, and the model
+  then gives 67.6 dB at ff_hot with the loop still stable at the measured V-to-F delay
+  (doc/model.md).
+- **Stopped-ring levels in the VCO fit.** The vco bench's sweep reaches -250 mV, where a ring
+  stops (0 Hz, and at ss_cold already at -170 mV). The model bench passed these levels to the
+  model's fifth-order fit, which bent the whole curve to meet the kink, and the ss_cold SNDR
+  read 55.7 dB against 72.5 without them. Levels where a ring stopped are now left out of its
+  table, and the model carries the curve on along its end slope down to 0 Hz.
+- **A planted fault the model did not see.** The pi network's coupling capacitors drawn at a
+  tenth of their area (tests/faults/cc_tenth.patch) left the model's SNDR at 69.1 dB at tt on
+  the second-cut Gm, because within the band the integrator reaches the VCO through RB, and CC
+  only shapes the response above the RB pole (near 0.5 MHz). The fault stays listed as a miss,
+  and a CDAC unit drawn at ten times its area (cdac_unit_tenfold) is the model's fault.
+- **A minute for a ring's operating point.** The first model block deck carried both VCOs on
+  VP and VN, and every point of its DC sweep failed gmin and source stepping and fell back on a
+  transient operating point (5.6 minutes for the deck). The VCO inputs now sit only on a
+  separate deck with one AC run.

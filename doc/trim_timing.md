@@ -1,36 +1,80 @@
 # Trim run time
 
-The trim bench (`tb/trim.py`, row vco_trim) finds the 5-bit code that puts the free-running
-frequency of one VCO nearest 25 MHz at 1.8 V and 27 C. Each code it tries is one transient of
-bias, frontend (clamped at VCM) and VCO together, with EN rising at 5 ns, and the frequency is
-taken from whole periods of ph0 after a settle time. The bench's cost is the number of codes
-times the cost of one transient, so both were cut. The bench used to run a binary search of
-seven codes, each a gear run at reltol 1e-4 with a 50 ps step over 950 ns. It now runs two to
-four codes of trap at reltol 1e-3 with a 100 ps step over 500 ns, and it picks the same code at
-every corner.
+Production trims each die once, at 1.8 V and 27 C with zero input. It powers the die up at the
+mid code 16, lets the sequencer release the clamp as usual, and reads sum(DP) + sum(DN) over the
+32 clocks after READY. `scripts/production_trim.py` turns that count into the code, and the trim
+bench (`tb/trim.py`, row vco_trim) does the same on the loop deck before it measures the
+free-running frequency at the code it got.
 
-## Search
+## Count to code
 
-The search starts at code 16. The second code is the one that a nominal step of 2.6 % of the
-code-16 frequency puts nearest 25 MHz. After that each new code lies on a straight line between
-known codes, and the search stops once two neighbouring codes straddle 25 MHz. The nearer of the
-two is taken, and an exact tie at half a step goes to the lower code. For a frequency that rises
-with the code this is the code the binary search picked, because the code nearest the target is
-always one of the straddling pair. When every code runs fast (or slow) the search reaches code 0
-(or 31) and reports it with its error. Every pair of simulated codes must rise, otherwise the
-bench stops with an error.
+Both rings make 30 edges a period, so at 25 MHz and a 100 MHz clock the two together pass
+15 edges a clock, 480 in 32 clocks. The trim DAC adds the same current to the tail at every
+code step (bit 0 is half a unit on each side), and the ring current is that tail less a fixed
+offset current, so the frequency is taken as proportional to code + a:
 
-The DAC did not step evenly when these runs were made. Bit 0 was one unit on SA, and every
-higher bit has as many units on SB as on SA. A unit on SA is worth 0.8 to 1.0 MHz and one on SB only about 0.2 MHz, so every
-step into an odd code gains an SA unit and every carry out of bit 0 gains a net SB unit (0.24 MHz
-from 15 to 16 at tt, 0.18 MHz from 21 to 22 at ss_cold). A slope from two neighbouring codes can
-be off by a factor of four, so when the known codes all lie on one side of the target the line is
-drawn through the widest pair. Bit 0 has since become half a unit on each side, so every step is
-now about 0.5 to 0.8 MHz (tt codes 14, 15, 16: 24.92, 25.60, 26.19 MHz; ss_cold codes 22, 23,
-24: 24.45, 24.98, 25.45 MHz, from `signoff sim signoff/norsigma.toml trim --corner C --samples 0
--j 1`), and the search keeps its widest-pair rule. Over
-the 56 tables of tests/test_trim.py (straight, curved, and with this uneven bit 0) the search
-needs two to four codes, 3.4 on average when 25 MHz lies inside the range.
+f(code) = f16 (code + a) / (16 + a), with a = 25
+
+The DAC's sizes put a near 31 (11.3 uA of tail base against 0.205 uA a code, less about 5 uA net
+from XMOS and XRS). The clamped runs of the old search give 25.2 at tt (codes 14 and 16), 26.2
+at ss_cold (16 and 23) and 24.0 at ff_hot (16 and 7), so a = 25 is used. The ideal code is then
+
+code = 41 x 15 x clocks / count - 25
+
+which is 19680 / count - 25 for 32 clocks. The nearest code is taken, and an exact half step
+goes to the lower code. A count whose ideal code lies more than half a step outside 0 to 31 is
+refused, and the die is rejected. In range, 32 clocks take counts from 349 (code 31) to 803
+(code 0). A count is off by at most one edge of each ring, which is 0.4 % of 480 or about a
+sixth of a code step.
+
+The count folds above 15 edges a clock on one ring (50 MHz), because each phase bit can only flip
+once a clock. A ring at 58 to 82 MHz at code 16 then reads as one inside the range and gets a
+wrong code. Such a die is far outside the design (the planted fault below is one), and the bench
+catches it because its final frequency comes from the ring's own period. A production count at
+the set code, which should read within half a step of 480, would catch it on the tester too.
+
+## Cost per corner
+
+The bench runs the loop deck to READY + 32 clocks + 40 ns (1.44 us) at code 16 and takes the code
+from the count. The released ring runs 0.6 to 0.8 % slower than the clamped one at the same code
+(doc/trim_release.md), more than the 0.5 % that would let the short clamped deck give the final
+frequency. So the bench runs the loop deck a second time at the found code and takes
+f0_error_pct from that count. It also runs the clamped deck at the found code and fails when the
+two differ by more than 5 %, which only a folded count does. A corner costs two loop runs.
+
+The first cut of the bench took the final frequency from the clamped deck, with one loop run a
+corner. These are its runs, `signoff sim signoff/norsigma.toml trim --corner C --samples 0 -j 1`
+as `make trim-release` runs it, with two or three other ngspice runs on the machine.
+
+| Corner | Count at code 16 | Loop f at code 16 (MHz) | Code | Clamped f at the code (MHz) | f0_error_pct | Wall time |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 500 | 26.042 | 14 | 24.920 | 0.32 | 8 min 27 s |
+| ss_cold | 408 | 21.250 | 23 | 24.980 | 0.08 | 8 min 23 s |
+| ff_hot | 612 | 31.875 | 7 | 24.861 | 0.56 | 9 min 12 s |
+
+The count gives the code that the search found with the clamped deck at every corner (14, 23
+and 7), and the ideal codes (14.36, 23.24 and 7.16) lie well inside their half steps.
+
+With the released final frequency, `signoff sim signoff/norsigma.toml trim --corner tt --samples
+0 -j 1` gives code 14 from count 500, a released count of 476 at code 14 (24.792 MHz,
+f0_error_pct 0.83) against 24.920 MHz clamped, in 14 min 13 s. At ss_cold and ff_hot the first
+32 clocks of the record's released runs give 476 (0.83 %) and 473 (1.46 %).
+
+The planted fault (tests/faults/trim_tail_double.patch applied to a copy of the tree, same
+command at tt, first cut) is caught with a failing figure. Its rings run above 50 MHz at code
+16, so the count folds to 351 (18.28 MHz), production would set code 31, and the clamped deck
+finds 64.08 MHz there (f0_error_pct 156.3, 10 min 28 s).
+
+The old search needed two to four clamped runs of about 10 s each, so a corner took 23 to 34 s.
+A corner now costs about as much as two runs of the loop bench. The search (`search_code`)
+stays in tb/trim.py for scripts/vco_drift.py.
+
+## Clamped deck
+
+The clamped deck is one transient of bias, frontend (clamped at VCM) and VCO together, with EN
+rising at 5 ns, timed over whole periods of ph0 after a settle time. The window and simulator
+settings below were chosen when the bench searched codes with this deck, and they hold for the
+single run it makes now.
 
 ## Window
 
@@ -120,11 +164,13 @@ Trap at 150 ps would save another quarter of the iterations and stays within 0.1
 100 ps the frequency stays within 0.06 % of the reference at every corner, so we kept the
 smaller step.
 
-## Bench against the reference
+## Search bench against the reference
 
-Both columns are `signoff sim signoff/norsigma.toml trim --corner CORNER --samples 0 -j 1`, run
-alone under `time`, with the old and the new `tb/trim.py` on the same cells. CPU is user plus
-system time of the whole command.
+Before the production count, the bench searched codes with the clamped deck, starting at code
+16 and stopping once two neighbouring codes straddled 25 MHz. The table compares that search
+(New) with the binary search it replaced (Reference). Both columns are `signoff sim
+signoff/norsigma.toml trim --corner CORNER --samples 0 -j 1`, run alone under `time`, on the same
+cells of that time. CPU is user plus system time of the whole command.
 
 | Corner | Reference code | f (MHz) | f0_error_pct | Codes | CPU (s) | New code | f (MHz) | f0_error_pct | Codes | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -142,6 +188,4 @@ at code 0 after two codes.
 | ss_cold | 38.730 | 54.92 | 88.6 | 38.723 | 54.89 | 23.7 |
 | ff_hot | 51.974 | 107.90 | 120.8 | 51.914 | 107.66 | 24.0 |
 
-The six trim runs of CI took 1,011 s here before and 158 s now. Beside the loop runs in CI a code
-took about 2.5 minutes, so a corner took about 17 core-minutes. Scaled by the same ratio, a
-corner now takes about 1.6 to 2.5 core-minutes and a fault corner about 1.8.
+The six trim runs of CI took 1,011 s with the binary search and 158 s with the code search.

@@ -1,0 +1,91 @@
+# Loop model
+
+The model in model/ is a time-domain simulation of the whole modulator, used for the records
+that are too long for a transistor run: the SNDR from 65536-point spectra and the worst SQNR
+over 100 seeds of resistor-DAC mismatch. It follows the circuit node by node, and every
+parameter comes from a block run at the corner being judged (tb/model_bench.py, bench `model`).
+
+## What it solves
+
+Each side has the Gm-C output OP, the VCO input VP, the follower output FP, the VCO input as
+the ring sees it after its V-to-F delay, and the ring phase in edges. The input tone is carried
+as a rotating pair of states, so with the DAC levels held the whole system is linear and is
+advanced exactly with a matrix exponential (scipy.linalg.expm) over each quarter of a half
+clock. The Gm's cubic term and the VCO curve's departure from f0 + Kv u are held over each of
+these 1.25 ns sub-steps at their mid-step values. Halving the sub-step moved the SNDR by 0.07 dB
+at the 331 kHz tone (tests/test_model.py repeats the check on a short record).
+
+- The summing nodes are algebraic: Rin, the 15 unit resistors with their drivers (each unit
+  drawn with its own mismatch) and the input.
+- The Gm-C gives gm vd + gm3 vd^3 into OP and the negative into ON, with Ro and CL at each
+  output. OP and VP are coupled through CC, RB, CF and C2 by a capacitance matrix.
+- The follower is one pole. A CDAC bit that rises moves its unit's charge into VP at once.
+- Each ring samples its phase on the rising clock edge. The stages that toggled since the last
+  edge are the DP bits, so the units used rotate around the ring, and the bits reach the RDAC
+  and CDAC on the falling edge.
+- Clock jitter moves the sampling instant and each DAC update. Thermal noise enters at the
+  input as band-limited white noise of the .noise density, and each ring gets a phase random
+  walk from its phase-noise estimate.
+
+## Parameters from the block runs
+
+| Parameter | Block run (tb/model_bench.py) |
+| --- | --- |
+| trim code | the production count at code 16, 1.8 V and 27 C, through scripts/production_trim.py |
+| gm, gm3 | DC sweep of vd over +/-150 mV on the extracted frontend with OP and ON held at VCM, fitted over +/-100 mV |
+| Ro, CL, RB, CC | AC run with OP and ON driven: VP/OP gives the pi network's zero and pole, the admittance at OP gives Ro, CL and RB |
+| follower pole, CF | AC run with vd driven and OP held: the direct path's gain and pole |
+| total at VP | AC run of the pi network with both VCO inputs and CDACs on VP and VN |
+| Cu | charge into a held output when one CDAC bit rises |
+| Rin, Ru, unit spread | operating point of 100 RDAC units and one input resistor with the kit's mismatch switched on |
+| thermal noise | tb/noise.sp (.noise, 1 kHz to 1 MHz, flicker included), taken as a flat density |
+| VCO curves, V-to-F delay | tb/vco.sp at the trim code: each ring's frequency at every drive level where it runs, and the step delay |
+| phase noise | an estimate from the ring's power by the ring-oscillator expression of Hajimiri, Limotyrakis and Lee (Jitter and phase noise in ring oscillators, section on design trade-offs) |
+| clock jitter | 1 ps rms, an assumption for the clock source |
+
+The frontend is simulated as its extracted netlist. Its OP and ON nodes are labelled in the
+layout, so the bench adds them to the subcircuit's pins in a copy of the netlist. The VCO inputs
+are left off the deck that runs the DC sweep, because a ring has no stable operating point and
+ngspice then spends about a minute on a transient one for every point.
+
+## The two tones
+
+The third harmonic of a tone just below 333 kHz falls just below 1 MHz, where the loop
+suppresses the VCO's curvature least, so the SNDR row takes the lower of two runs: bin 217 of
+65536 (331.1 kHz) and bin 33 (50.4 kHz). The worst SQNR over the 100 mismatch seeds uses bin 217
+with noise and jitter off.
+
+## Gm raised for the third harmonic
+
+The first model runs on the second-cut Gm (3.8 kOhm between the pair's sources) read 68.7,
+55.7 and 59.9 dB at tt, ss_cold and ff_hot. The ss_cold figure came from the model bench
+passing the stopped-ring levels of the VCO sweep (0 Hz at -0.25 V), which bent the fifth-order
+fit of the whole curve (doc/failures.md). Without them the short runs (8192 points) gave 67.1,
+72.5 and 62.8 dB, and with linear VCO curves 72.5, 73.1 and 71.9 dB, so the VCOs' curvature at
+the band edge set the ff_hot figure and the Gm's own cubic term did not matter. More Gm raises
+the loop gain ahead of the VCOs. Scaling gm in the model gave at ff_hot 65.8 dB at 1.5 times and
+67.9 dB at 2 times, with the counts inside 2 to 12 and no sign of instability up to 3 times with
+the measured V-to-F delay (3.2 to 3.6 ns).
+
+The degeneration resistor went from 10.5 um to 3 um (1.35 kOhm). From the block runs at each
+corner, with the 27 C codes 14, 23 and 7 given directly (before the production script was in
+place), `signoff sim signoff/norsigma.toml model --corner C --samples 0 -j 1` gave:
+
+| Corner | gm (uS a side) | A0 | SNDR 331 kHz (dB) | SNDR 50 kHz (dB) | worst SQNR (dB) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 333 (172 before) | 412 | 71.4 | 75.8 | 72.6 |
+| ss_cold | 270 | 353 | 75.3 | 74.7 | 78.9 |
+| ff_hot | 393 | 376 | 67.6 | 75.6 | 68.2 |
+
+The input-referred noise fell too (44 against 73 nV/rtHz at tt), because less of it comes from
+the resistor. On transistors the overload row at ss_cold moved from 2.50 to 1.09 % FS and the
+loop at ff_hot and +0.5 FS read 0.78 % FS with counts 6 to 12 (`signoff sim
+signoff/norsigma.toml overload --corner ss_cold` and `loop --corner ff_hot --at vin=0.5`). The
+figures of record are those of the CI run in the README.
+
+## Limits of the model
+
+The CDAC units have no mismatch, both VCOs share one V-to-F delay, the phase noise is held at
+its f0 value, and the thermal noise is white over the band (its flicker share is folded into the
+density). The model starts from rest with eight units high on each side and drops 1,024 clocks
+before every spectrum.
