@@ -252,6 +252,36 @@ the three locked corners in that order.
        1.62 V, met with no margin). Its frequency misses the plan's +/-15 % budget at ss,
        -40 C, 1.62 V with res and cap low (20.8 MHz). It is listed.
      - ``make crossed``; signoff/pending (vco_crossed)
+   * - Model
+     - The SNDR rows had no bench, and a model fed by nominal values would not see the drawn
+       frontend or the VCO's measured bend.
+     - tb/model_bench.py measures every parameter at the corner from block runs of the
+       extracted frontend (OP and ON brought out as pins from their layout labels), the CDAC,
+       the RDAC with the kit's mismatch, .noise and the VCO bench at the production code. The
+       model's SNDR on the second-cut Gm fell short at ff_hot on the VCOs' third harmonic near
+       1 MHz, so the Gm was doubled (doc/model.md). A fit through the stopped-ring levels of
+       the VCO sweep had read 55.7 dB at ss_cold (doc/failures.md).
+     - model bench (sndr_model, sqnr_mismatch), agree bench (model_agreement) at every corner
+   * - Model fault
+     - A planted circuit fault must move a figure of the model.
+     - cdac_unit_tenfold (every CDAC unit at ten times its area) takes the model's SNDR from
+       71.4 / 74.7 / 67.6 to 43.4 / 61.5 / 66.1 dB at tt / ss_cold / ff_hot. The first
+       candidate, CC at a tenth of its area, left it at 71.8 / 75.0 / 68.2 dB, because in band
+       the integrator reaches the VCO through RB. It stays as a listed miss.
+     - signoff faults (cdac_unit_tenfold, cc_tenth)
+   * - Spectrum
+     - The model had not been held against a transistor spectrum.
+     - ``make spectrum`` runs the whole loop at tt for 1,024 clocks after READY with a -3 dBFS
+       tone and the model on the same record (doc/spectrum.md). The transistor record reads
+       65.4 dB in band against 76.0 dB for the model, mostly a third harmonic 9.6 dB higher.
+       The analysis so far is in doc/spectrum_gap.md, and the gap is listed.
+     - ``make spectrum``; signoff/pending (spectrum_gap)
+   * - Flow
+     - The sequencer had not been through the flow.
+     - flow/run.sh takes rtl/sequencer.sv through the stock ORFS flow (sky130hd) to a routed
+       layout with the slow and fast Liberty and a 5 % derate, and flow/sta.tcl times each
+       corner alone on the routed database.
+     - flow bench (flow_setup, flow_hold, flow_violations)
    * - Drawn
      - The frontend was schematic only.
      - Drawn in Magic Tcl (layout/frontend.tcl), DRC and LVS clean, extracted with capacitance

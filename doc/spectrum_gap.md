@@ -1,0 +1,55 @@
+# Transistor spectrum against the model
+
+The whole transistor loop and the model were run on the same 1,024-clock record at tt, code 16,
+with a -3 dBFS tone at 292.97 kHz (doc/spectrum.md, `make spectrum`). The model reads 76.0 dB in
+band and the transistor loop 65.4 dB. The gap is more than the 3 dB within which the model's SNDR
+may stand for the circuit, so the datasheet quotes the model's figure only beside this record,
+and the gap is listed in signoff/pending (spectrum_gap). This note gives what was run to explain
+it and what is still open.
+
+## Where the gap sits
+
+Both spectra carry the tone in bins 2 to 4 at the same level. The gap is mostly the third
+harmonic in bin 9 (879 kHz), at -53.9 dB in the transistor record against -63.5 dB in the
+model (power a bin, Hann window, tone at +12.2 dB). The second harmonic (bin 6) reads -66.9 dB
+against -82.9 dB, and the power above bin 100 (the shaped quantization noise) is 1.6 times the
+model's. The same comparison on the second-cut Gm, made before the degeneration change with
+the same commands, gave 62.8 dB against 69.2 dB, with the third harmonic at -50.6 against
+-57.1 dB.
+
+## What was run
+
+1. **The VCO's bend in the loop.** A 4.6 us run of the loop deck with the same tone and VP, VN,
+   OP, ON and VCM saved (the deck with two more saved vectors, `signoff sim
+   tb/spectrum/spectrum.toml loop --corner tt --at vin=0 --at tone=0.70795 --at
+   ftone=292968.75 --at tstop=4.6u`) gave 351 clocks after READY. The count of each ring in
+   each clock was regressed on a cubic of the differential VCO drive after the measured V-to-F
+   delay, against the count that the vco bench's curve predicts from the same VP and VN. The
+   rings' cubic term in the loop reads about 1.9 times the bench's (2.2 times for VCO P, 1.6
+   for VCO N). The VP and VN common mode moved by 8 mV peak to peak, which through the curve's
+   second-order term gives a third harmonic near -71 dB before the loop's suppression, too
+   small to matter.
+2. **The loop deck's tolerance on a ring.** The vco deck run once with the loop deck's
+   settings (trap, reltol 1.5e-3, 1 ns step) in place of its own (gear, reltol 1e-5, 10 ps)
+   read a third harmonic of -22.2 dB and f0 23.45 MHz, against -52.9 dB and 26.06 MHz. In the
+   loop the many other edges keep the step far below 1 ns, so the loop deck does much better
+   than this, but its ring frequency still depends on the step control. The loop deck was
+   checked against a gear reference on f0 and the mean code only (doc/loop_timing.md), never
+   on the ring's bend.
+3. **The model with a larger VCO bend.** Scaling the cubic term of both VCO curves in the
+   model, on the same record: at 2 times the model gives -51.1 dB in bin 9 (63.3 dB SNDR) on
+   the second-cut Gm, where the transistor record read -50.6 dB (62.8 dB), and -57.3 dB
+   (69.6 dB) on the present Gm, where the transistor record reads -53.9 dB (65.4 dB). A VCO
+   bend of about twice the bench's explains the second-cut record and all but about 3.4 dB of
+   the present one. The Gm's own cubic term does not: ten times the measured gm3 leaves bin 9
+   within 0.3 dB.
+
+## Open
+
+Whether the loop deck's extra bend is the simulator's or the circuit's (the quantizer's
+sampling flip-flops load the ring phases in the loop and not in the vco bench, and their kick
+could bend the ring) is not settled, and neither is the remaining 3.4 dB on the present Gm,
+which the loop's gain does not suppress as it suppresses the VCO's share. Candidates for that
+share are the RDAC drivers' unequal rise and fall (a data-dependent charge on every
+transition) and the summing node's gate capacitance, which neither the model nor any block
+bench carries.
