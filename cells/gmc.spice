@@ -54,12 +54,14 @@ XM8 CMO VCM T2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58
 XM9 X ON T3 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM10 CMO VCM T4 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * lvt and W/L 16 for tail headroom at 0.9 V
-XRD1 T1 TA VSS sky130_fd_pr__res_high_po w=0.5 l=10.2
-XRD2 T2 TA VSS sky130_fd_pr__res_high_po w=0.5 l=10.2
-XRD3 T3 TB VSS sky130_fd_pr__res_high_po w=0.5 l=10.2
-XRD4 T4 TB VSS sky130_fd_pr__res_high_po w=0.5 l=10.2
+XRD1 T1 TA VSS sky130_fd_pr__res_high_po w=1 l=20.4
+XRD2 T2 TA VSS sky130_fd_pr__res_high_po w=1 l=20.4
+XRD3 T3 TB VSS sky130_fd_pr__res_high_po w=1 l=20.4
+XRD4 T4 TB VSS sky130_fd_pr__res_high_po w=1 l=20.4
 * 7.5 kOhm each sets the common-mode transconductance near 200 uS. The tail is shared
-* so a sink mismatch adds no offset, at the cost of 0.15 V of headroom.
+* so a sink mismatch adds no offset, at the cost of 0.15 V of headroom. These resistors and
+* XRM1, XRM2 set most of the CM error under mismatch, so they are drawn at twice the area
+* the value needs (doc/attempts/cm_error_mismatch.md).
 XM11 TA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM13 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * four units each. The CMFB runs from VBN rather than the slower VBT, so after EN rises
@@ -68,8 +70,8 @@ XM13 TB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=
 * CMFB mirror
 XM15 X X M1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM16 CMO X M2 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRM1 VDD M1 VSS sky130_fd_pr__res_high_po w=1 l=8.3
-XRM2 VDD M2 VSS sky130_fd_pr__res_high_po w=1 l=8.3
+XRM1 VDD M1 VSS sky130_fd_pr__res_high_po w=2 l=16.6
+XRM2 VDD M2 VSS sky130_fd_pr__res_high_po w=2 l=16.6
 * A half-scale copy of a load with its 3 kOhm degeneration, so X sits at the CMC
 * level at every corner and the mirror adds little CM offset
 

@@ -233,10 +233,12 @@ the three locked corners in that order.
    * - Mismatch
      - Four loop samples at tt were the only mismatch runs.
      - ``make mismatch`` runs 30 fixed-seed samples of the cmfb and vco benches
-       (doc/mismatch.md). One sample puts the output common mode 5.28 mV off VCM against the
-       5 mV budget. The f0 of VCO P against VCO N spreads by 12.4 % sigma (worst 26.2 %), and
+       (doc/mismatch.md). One sample put the output common mode 5.28 mV off VCM against the
+       5 mV budget. The CMFB's poly degeneration resistors set most of it, and at twice their
+       area the same draws give 3.74 mV at worst (doc/attempts/cm_error_mismatch.md). The f0
+       of VCO P against VCO N spreads by 12.4 % sigma (worst 26.2 %), and
        one trim word serves both, so the difference is not trimmed. The loop forces f_P - f_N
-       and its mismatch samples hold, but the count ranges shift. Both are listed.
+       and its mismatch samples hold, but the count ranges shift. That one is listed.
      - ``make mismatch``; signoff/pending (vco_mismatch)
    * - Unit cells
      - The VCO stage and the RDAC unit were written out 15 times device by device.

@@ -382,16 +382,16 @@ mos xgmc_xm8 $nlvt 8 1 2 {CMO VCM xgmc_t2 VSS}
 mos xgmc_xm7 $nlvt 8 1 2 {xgmc_x op xgmc_t1 VSS}
 mos xgmc_xm9 $nlvt 8 1 2 {xgmc_x on xgmc_t3 VSS} 1
 mos xgmc_xm10 $nlvt 8 1 2 {CMO VCM xgmc_t4 VSS} 1
-res xgmc_xrd1 0.5 10.2 {xgmc_t1 xgmc_ta}
-res xgmc_xrd2 0.5 10.2 {xgmc_t2 xgmc_ta}
-res xgmc_xrd3 0.5 10.2 {xgmc_t3 xgmc_tb}
-res xgmc_xrd4 0.5 10.2 {xgmc_t4 xgmc_tb}
+res xgmc_xrd1 1 20.4 {xgmc_t1 xgmc_ta}
+res xgmc_xrd2 1 20.4 {xgmc_t2 xgmc_ta}
+res xgmc_xrd3 1 20.4 {xgmc_t3 xgmc_tb}
+res xgmc_xrd4 1 20.4 {xgmc_t4 xgmc_tb}
 mos xgmc_xm11 $n01 4 1 2 {xgmc_ta VBN VSS VSS}
 mos xgmc_xm13 $n01 4 1 2 {xgmc_tb VBN VSS VSS}
 mos xgmc_xm15 $plvt 20 2.5 2 {xgmc_x xgmc_x xgmc_m1 VDD}
 mos xgmc_xm16 $plvt 20 2.5 2 {CMO xgmc_x xgmc_m2 VDD}
-res xgmc_xrm1 1 8.3 {VDD xgmc_m1}
-res xgmc_xrm2 1 8.3 {VDD xgmc_m2}
+res xgmc_xrm1 2 16.6 {VDD xgmc_m1}
+res xgmc_xrm2 2 16.6 {VDD xgmc_m2}
 res xgmc_xrz 1 17 {xgmc_cmz CMG}
 mos xgmc_xmp1 $p01 1 0.15 1 {CMO EN VDD VDD}
 mos xgmc_xmp2 $p01 1 0.15 1 {xgmc_x EN VDD VDD}
