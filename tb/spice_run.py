@@ -118,14 +118,22 @@ def simulate(deck_path, name, workdir, root, header, netlist, params=None):
             supplied = subcircuits(handle.read())
     except OSError as missing:
         raise SpiceError(f"cannot read the netlist {netlist}: {missing}")
+    return run_text(expand(deck, root, header, netlist, params, supplied), name, workdir)
+
+
+def run_text(text, name, workdir, failure=SpiceError, errors=r"^\s*Error"):
+    """Write text to workdir/name.sp, run it there and return its log, kept as workdir/name.log.
+
+    A non-zero exit or a line matching errors raises failure.
+    """
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(expand(deck, root, header, netlist, params, supplied))
+        handle.write(text)
     returncode, log = run_ngspice(path, workdir)
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(log)
     if returncode != 0:
-        raise SpiceError(f"ngspice failed in {name} (exit {returncode})")
-    if re.search(r"^\s*Error", log, re.MULTILINE):
-        raise SpiceError(f"ngspice reported an error in {name}")
+        raise failure(f"ngspice failed in {name} (exit {returncode})")
+    if re.search(errors, log, re.MULTILINE):
+        raise failure(f"ngspice reported an error in {name}")
     return log

@@ -313,16 +313,7 @@ def run_loop(name, workdir, root, header, netlist, params):
     os.symlink(sequencer, link)
     text = text.replace(f'"{sequencer}"', '"sequencer.vvp"')
 
-    path = os.path.join(workdir, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    returncode, log = run_ngspice(path, workdir)
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if returncode != 0:
-        raise TrimError(f"ngspice failed in {name} (exit {returncode})")
-    if re.search(r"^\s*Error|Unable to open", log, re.MULTILINE):
-        raise TrimError(f"ngspice reported an error in {name}")
+    spice_run.run_text(text, name, workdir, TrimError, r"^\s*Error|Unable to open")
 
 
 def loop_table(workdir, header, netlist, root, code, clocks, name):

@@ -433,7 +433,7 @@ def fake_loop_run(monkeypatch, log="", returncode=0):
         with open(path) as handle:
             decks.append(handle.read())
         return returncode, log
-    monkeypatch.setattr(trim, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(trim.spice_run, "run_ngspice", run_ngspice)
     return decks
 
 

@@ -20,7 +20,7 @@ settled.
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit 901c547, which
+The figures below come from one whole `bash .ci/run` on a clean clone of commit c7dcf6f, which
 runs `signoff run` on signoff/norsigma.toml and signoff/frontend.toml. The frontend (Gm-C,
 followers and pi network) is drawn and simulated as its extracted netlist (capacitance only) in
 every bench. The other cells are schematic transistors with estimated wire loads for the routes
@@ -33,22 +33,22 @@ and the VCO bench uses the same codes. The corners are tt (1.8 V, 27 C), ss_cold
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 | --- | --- | --- | --- | --- | --- |
 | SNDR in 1 MHz, -3 dBFS, lower of 331 kHz and 50 kHz (dB, model) | 62 min (68 stretch) | 71.4 | 74.7 | 67.6 | model |
-| worst SQNR over 100 RDAC mismatch seeds (dB, model) | 62 min | 72.6 | 78.9 | 68.2 | model |
-| mean code at +0.5 FS, model against transistors (% FS) | 2 | 0.16 | 0.94 | 0.16 | agree |
-| code deviation over 64 clocks at +0.5 FS, transistors and model | | 0.83, 0.65 | 0.66, 0.60 | 0.89, 0.63 | agree |
-| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.31, 0, 0.31 | 0.31, 0, 0.31 | 0.31, 0, 0.78 | loop |
-| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0.63 to 0.78 | | | loop |
+| worst SQNR over 100 RDAC mismatch seeds (dB, model) | 62 min | 72.6 | 79.3 | 68.2 | model |
+| mean code at +0.5 FS, model against transistors (% FS) | 2 | 0.31 | 0.94 | 0.94 | agree |
+| code deviation over 64 clocks at +0.5 FS, transistors and model | | 0.93, 0.70 | 0.86, 0.53 | 1.10, 0.75 | agree |
+| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.63, 0.31, 0.47 | 0.47, 0, 0.47 | 0.31, 0, 0.47 | loop |
+| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0.16 to 0.63 | | | loop |
 | PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop |
-| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 12 | 2, 9 | 5, 12 | loop |
+| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 12 | 2, 9 | 6, 12 | loop |
 | VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.69 | 1.50 | loop |
-| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.63 | 1.09 | 0.31 | overload |
+| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.47 | 0.94 | 0.63 | overload |
 | VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown |
-| VCO frequency error after the production trim, released loop, 1.8 V, 27 C (%) | 3 | 1.04 (code 14) | 1.04 (code 23) | 1.25 (code 7) | trim |
+| VCO frequency error after the production trim, released loop, 1.8 V, 27 C (%) | 3 | 1.04 (code 14) | 1.25 (code 23) | 1.04 (code 7) | trim |
 | VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -51.8 | -68.6 | -45.4 | vco |
 | VCO count difference before 15 edges a clock | 12 min | 14.5 | 14.2 | 14.9 | vco |
 | VCO saturated frequency (MHz) | 66 max | 62.4 | 53.4 | 58.4 | vco |
 | VCO Kv and V-to-F delay (MHz/V, ns) | | 132, 3.2 | 118, 2.4 | 110, 3.6 | vco |
-| CMFB phase margin, Tian probe (deg) | 60 min | 80.3 | 85.6 | 75.0 | cmfb |
+| CMFB phase margin, Tian probe (deg) | 60 min | 79.3 | 84.9 | 73.5 | cmfb |
 | Gm-C DC gain (dB) | 40 min | 52.2 | 51.4 | 50.6 | cmfb |
 | tail margin at 0.83 V input CM (mV) | 50 min | 101 | 116 | 51 | cmfb |
 | thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 76.6 | 77.2 | 75.9 | noise |
@@ -62,9 +62,9 @@ from block runs of the extracted frontend, the CDAC, the RDAC with the kit's mis
 and the VCO bench (doc/model.md). On one 1,024-clock record at tt the whole transistor loop reads
 65.4 dB in band against 76.0 dB for the model, mostly a third harmonic 9.6 dB higher
 (doc/spectrum.md). Most of that gap follows from a VCO bend about twice the vco bench's in the
-loop deck, and whether that bend is the simulator's or the circuit's is open
-(doc/spectrum_gap.md), so the model's SNDR stands only beside that record and the gap is
-listed. The VCO's third harmonic at ff_hot meets its row by 0.4 dB, less than the 0.8 dB that
+loop deck. Part of it is the loop deck's tolerance, because at tighter settings the rings follow
+the bench curve about twice as closely, and the rest is open (doc/spectrum_gap.md), so the
+model's SNDR stands only beside that record and the gap is listed. The VCO's third harmonic at ff_hot meets its row by 0.4 dB, less than the 0.8 dB that
 separates the two tightest simulator settings tried (doc/vco_bench.md).
 
 The frontend signs off on its own: `signoff run signoff/frontend.toml` gives SIGNOFF PASS with
@@ -80,10 +80,12 @@ through RB; it stays listed as a miss.
 Open items are listed in `signoff/pending`, which CI prints. Records outside CI:
 doc/spectrum.md and doc/spectrum_gap.md, doc/model.md, doc/trim_release.md, doc/trim_curve.md,
 doc/loop_timing.md, doc/trim_timing.md, doc/vco_bench.md, doc/loop_extremes.md,
-doc/crossed_corners.md, doc/mismatch.md and doc/vco_drift.md, each naming the command that made
-it. doc/loop_extremes.md, doc/crossed_corners.md, doc/mismatch.md and doc/trim_release.md were
-made on the second-cut Gm (3.8 kOhm of degeneration) and were not run again; doc/vco_drift.md
-runs the VCO without the Gm-C.
+doc/crossed_corners.md, doc/mismatch.md, doc/vco_drift.md and the design attempts in
+doc/attempts/, each naming the command that made it. doc/loop_extremes.md,
+doc/crossed_corners.md, doc/mismatch.md and doc/trim_release.md were made on the second-cut Gm
+(3.8 kOhm of degeneration) and were not run again; doc/vco_drift.md runs the VCO without the
+Gm-C. The CMFB common mode under mismatch with the present resistors is
+in doc/attempts/cm_error_mismatch.md.
 
 ## Pins
 
@@ -123,15 +125,18 @@ results tables and plots of doc/datasheet.md from a signoff run), `make loop-ext
 
 `bash .ci/run` installs what it uses and runs `make test`, as CI does. It needs `$PDK_ROOT`,
 `$FLOW_HOME` (OpenROAD-flow-scripts) and the tools above on the PATH, and fails at once without
-them. One whole `bash .ci/run` on a clean clone of commit 901c547, with an empty HOME, took
-73 min 5 s on this 8-core machine: pytest (414 passed) and the frontend's sign-off took about
-a minute, signoff's spec group 46 minutes (26 of 26 items passed) and its faults 27 minutes
+them. One whole `bash .ci/run` on a clean clone of commit c7dcf6f, with an empty HOME, took
+74 min 13 s on this 8-core machine: pytest (414 passed) and the frontend's sign-off took about
+a minute, signoff's spec group 45 minutes (26 of 26 items passed) and its faults 29 minutes
 (four fault runs side by side, the two model faults each running the model bench at three
-corners). One tight-tolerance loop run for doc/spectrum_gap.md shared the cores for the whole
-run. It ended SIGNOFF PASS for signoff/frontend.toml and SIGNOFF OPEN for
+corners). It ended SIGNOFF PASS for signoff/frontend.toml and SIGNOFF OPEN for
 signoff/norsigma.toml, whose one open item (the planted case cc_tenth, not caught) is on the
-pending list. The commits after 901c547 change only documents, plots, the text of
-signoff/pending and the comment lines of the two model faults' patches. Only a `SIGNOFF PASS`
+pending list. An earlier whole run on commit 901c547, before the CMFB resistors were enlarged,
+took 73 min 5 s with one tight-tolerance loop run sharing the cores, and ended the same way.
+The commits after c7dcf6f change documents, plots, the text of signoff/pending, and tb/trim.py
+and tb/spice_run.py, which now share one function to write, run and check a deck (checked by
+pytest and by `signoff sim signoff/norsigma.toml trim --corner tt`, which gave code 14 and
+1.0417 % as in CI); the whole run was not repeated on them. Only a `SIGNOFF PASS`
 verdict is a sign-off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 

@@ -101,8 +101,10 @@ reads as in range. A second count at the set code, which should read near 480, c
 
 The trim row takes the code from this script, with the count read from the whole loop at
 code 16, and judges the free-running frequency of the released loop at that code. The short
-clamped VCO run reads 0.6 to 0.8 % faster than the released loop (doc/trim_release.md), more
-than the 0.5 % that would let it stand in. The trim curve in the results shows the clamped
+clamped VCO run reads 0.6 to 0.8 % faster than the released loop over 64 clocks
+(doc/trim_release.md, made on the second-cut Gm) and 0.5 to 1.2 % faster over the bench's 32
+clocks, whose count resolves 0.2 %, in the final CI run. That is more than the 0.5 % that would
+let the clamped run stand in. The trim curve in the results shows the clamped
 frequency at nine codes for each process.
 
 ## Pins
@@ -136,15 +138,16 @@ high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). Loop runs us
 the production count gives for the process at 1.8 V and 27 C, and the VCO bench uses those
 codes (14, 23 and 7).
 
-The results below come from one whole `bash .ci/run` on a clean clone of commit 901c547
-(73 min 5 s on 8 cores), whose sign-off folder is build/signoff/norsigma, and the transistor
-spectrum from `make spectrum` on the same design (doc/spectrum.md).
+The results below come from one whole `bash .ci/run` on a clean clone of commit c7dcf6f
+(74 min 13 s on 8 cores), whose sign-off folder is build/signoff/norsigma, and the transistor
+spectrum from `make spectrum` on the design just before it, whose CMFB degeneration resistors
+were still at their earlier size (doc/spectrum.md).
 
 The model's SNDR rows are the specification's, and the model meets them at every corner. On one
 1,024-clock record at tt, though, the whole transistor loop reads 65.4 dB in band against
 76.0 dB for the model, mostly a third harmonic 9.6 dB higher. Most of the gap follows from a
-VCO bend about twice the vco bench's in the loop deck, which may be the simulator's and may be
-the circuit's (doc/spectrum_gap.md). Until that is settled, read the model's SNDR together
+VCO bend about twice the vco bench's in the loop deck. Part of that is the loop deck's
+tolerance, and the rest is open (doc/spectrum_gap.md). Until that is settled, read the model's SNDR together
 with the transistor record. That record carries no thermal noise, because ngspice's devices
 are silent in a transient, and with the 76.6 dB of the .noise estimate at tt it comes to about
 65 dB, still above the 62 dB row.
@@ -163,32 +166,32 @@ Each value comes from spec/values.csv, or for a figure without a limit from the 
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Mean-code error (vin = -0.5, 0, 0.5) | at most 3 | %FS | 0.3125, 0, 0.3125 | 0.3125, 0, 0.3125 | 0.3125, 0, 0.7812 | schematic | loop | met |
-| Mean code, 64 clocks after READY (vin = -0.5, 0, 0.5) | none |  | -4.969, 0, 4.969 | -4.969, 0, 4.969 | -5.031, 0, 5.078 | schematic | loop |  |
-| Code rms about its mean (vin = -0.5, 0, 0.5) | none |  | 0.8472, 0.6614, 0.8286 | 0.9008, 0.9186, 0.6607 | 1.118, 1.104, 0.8893 | schematic | loop |  |
-| Mean-code error with mismatch (sample 1, 2, 3, 4; vin = 0) | at most 3 | %FS | 0.7812, 0.7812, 0.7812, 0.625 | n/a | n/a | schematic | loop | met |
-| Mean-code error after a 1.5 FS overload (vin = 0.5; vstart = 1.5) | at most 3 | %FS | 0.625 | 1.094 | 0.3125 | schematic | overload | met |
-| Smallest VCO count in a clock (vin = -0.5, 0, 0.5) | at least 1 |  | 4, 6, 4 | 2, 4, 2 | 5, 8, 6 | schematic | loop | met |
-| Largest VCO count in a clock (vin = -0.5, 0, 0.5) | at most 14 |  | 11, 8, 12 | 9, 6, 8 | 12, 10, 12 | schematic | loop | met |
+| Mean-code error (vin = -0.5, 0, 0.5) | at most 3 | %FS | 0.625, 0.3125, 0.4688 | 0.4688, 0, 0.4688 | 0.3125, 0, 0.4688 | schematic | loop | met |
+| Mean code, 64 clocks after READY (vin = -0.5, 0, 0.5) | none |  | -4.938, 0.03125, 4.953 | -4.953, 0, 4.953 | -5.031, 0, 5.047 | schematic | loop |  |
+| Code rms about its mean (vin = -0.5, 0, 0.5) | none |  | 0.9333, 0.4667, 0.9258 | 0.5976, 0.5, 0.8557 | 1.131, 1.031, 1.096 | schematic | loop |  |
+| Mean-code error with mismatch (sample 1, 2, 3, 4; vin = 0) | at most 3 | %FS | 0.1562, 0.3125, 0.3125, 0.625 | n/a | n/a | schematic | loop | met |
+| Mean-code error after a 1.5 FS overload (vin = 0.5; vstart = 1.5) | at most 3 | %FS | 0.4688 | 0.9375 | 0.625 | schematic | overload | met |
+| Smallest VCO count in a clock (vin = -0.5, 0, 0.5) | at least 1 |  | 4, 7, 4 | 2, 5, 2 | 6, 8, 6 | schematic | loop | met |
+| Largest VCO count in a clock (vin = -0.5, 0, 0.5) | at most 14 |  | 12, 9, 12 | 8, 6, 9 | 12, 10, 12 | schematic | loop | met |
 
 ### Wake-up and current
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | PD falling to READY (vin = -0.5, 0, 0.5) | at most 1.5 | us | 1.056, 1.056, 1.056 | 1.056, 1.056, 1.056 | 1.056, 1.056, 1.056 | schematic | loop | met |
-| Settling window against final mean (vin = -0.5, 0, 0.5) | at most 3 | %FS | 0.3125, 0, 0.625 | 0.625, 0.3125, 0 | 0.3125, 0.625, 0.4688 | schematic | loop | met |
-| Bias start-up | at most 300 | ns | 228.5 | 288.1 | 201.5 | schematic | startup | met |
-| VDD current while converting (vin = -0.5, 0, 0.5) | at most 1.5 | mA | 0.9487, 1.02, 0.9485 | n/a | n/a | schematic | loop | met |
-| VDD current in power-down | at most 1 | uA | 0.2461 | n/a | n/a | schematic | powerdown | met |
+| Settling window against final mean (vin = -0.5, 0, 0.5) | at most 3 | %FS | 0.3125, 0.625, 0.1562 | 0.4688, 0, 0.4688 | 0.3125, 0.3125, 0.1562 | schematic | loop | met |
+| Bias start-up | at most 300 | ns | 228.5 | 287.9 | 201.5 | schematic | startup | met |
+| VDD current while converting (vin = -0.5, 0, 0.5) | at most 1.5 | mA | 0.9498, 1.023, 0.9496 | n/a | n/a | schematic | loop | met |
+| VDD current in power-down | at most 1 | uA | 0.2456 | n/a | n/a | schematic | powerdown | met |
 | VDD current in power-down, hot | at most 20 (stretch) | uA | n/a | n/a | 39.77 | schematic | powerdown | missed (stretch) |
 
 ### VCO and trim
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| VCO frequency error after trim | at most 3 | % | 1.042 | 1.042 | 1.25 | schematic | trim | met |
+| VCO frequency error after trim | at most 3 | % | 1.042 | 1.25 | 1.042 | schematic | trim | met |
 | Trim code at 27 C | none |  | 14 | 23 | 7 | schematic | trim |  |
-| Common VCO frequency in the loop, code 16 | none | MHz | 26.04 | 18.75 | 29.79 | schematic | loop |  |
+| Common VCO frequency in the loop, code 16 | none | MHz | 25.99 | 18.75 | 29.79 | schematic | loop |  |
 | VCO gain Kv | none | MHz/V | 131.8 | 117.8 | 110.3 | schematic | vco |  |
 | VCO V-to-F delay | none | ns | 3.19 | 2.35 | 3.56 | schematic | vco |  |
 | VCO third harmonic at -3 dBFS swing | at most -45 | dB | -51.81 | -68.56 | -45.4 | schematic | vco | met |
@@ -200,8 +203,8 @@ Each value comes from spec/values.csv, or for a figure without a limit from the 
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| CMFB phase margin | at least 60 | deg | 80.33 | 85.58 | 75.03 | configured | cmfb | met |
-| CMFB step overshoot | none | % | 0.9646 | 0.8587 | 1.018 | configured | cmfb |  |
+| CMFB phase margin | at least 60 | deg | 79.28 | 84.94 | 73.52 | configured | cmfb | met |
+| CMFB step overshoot | none | % | 1.012 | 0.8952 | 1.086 | configured | cmfb |  |
 | Gm-C DC gain | none | dB | 52.2 | 51.41 | 50.58 | configured | cmfb |  |
 | Tail margin at 0.83 V input CM | none | mV | 100.9 | 115.9 | 51.36 | configured | cmfb |  |
 | Thermal-noise SNR, 1 kHz to 1 MHz | at least 70 | dB | 76.62 | 77.2 | 75.94 | schematic | noise | met |
@@ -211,22 +214,22 @@ Each value comes from spec/values.csv, or for a figure without a limit from the 
 
 | Figure | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Bench | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| SNDR in 1 MHz, -3 dBFS, lower of two tones | at least 62 | dB | 71.41 | 74.68 | 67.55 | model, blocks schematic | model | met |
-| SNDR in 1 MHz, stretch | at least 68 (stretch) | dB | 71.41 | 74.68 | 67.55 | model, blocks schematic | model | missed (stretch) |
-| SNDR, tone just below 333 kHz | none | dB | 71.41 | 75.27 | 67.55 | model, blocks schematic | model |  |
-| SNDR, tone near 50 kHz | none | dB | 75.79 | 74.68 | 75.6 | model, blocks schematic | model |  |
-| Worst SQNR over 100 RDAC mismatch seeds | at least 62 | dB | 72.58 | 78.93 | 68.18 | model, blocks schematic | model | met |
+| SNDR in 1 MHz, -3 dBFS, lower of two tones | at least 62 | dB | 71.39 | 74.72 | 67.58 | model, blocks schematic | model | met |
+| SNDR in 1 MHz, stretch | at least 68 (stretch) | dB | 71.39 | 74.72 | 67.58 | model, blocks schematic | model | missed (stretch) |
+| SNDR, tone just below 333 kHz | none | dB | 71.39 | 75.42 | 67.58 | model, blocks schematic | model |  |
+| SNDR, tone near 50 kHz | none | dB | 75.9 | 74.72 | 75.64 | model, blocks schematic | model |  |
+| Worst SQNR over 100 RDAC mismatch seeds | at least 62 | dB | 72.55 | 79.25 | 68.21 | model, blocks schematic | model | met |
 | Smallest VCO count in a clock | none |  | 3 | 2 | 3 | model, blocks schematic | model |  |
 | Largest VCO count in a clock | none |  | 12 | 11 | 12 | model, blocks schematic | model |  |
 | Gm-C transconductance | none | uS | 332.9 | 269.5 | 392.6 | model, blocks schematic | model |  |
-| Gm-C DC gain | none |  | 412.4 | 352.7 | 375.8 | model, blocks schematic | model |  |
+| Gm-C DC gain | none |  | 415.6 | 356.2 | 376.3 | model, blocks schematic | model |  |
 | Gm-C load CL | none | pF | 2.909 | 3.224 | 2.62 | model, blocks schematic | model |  |
 | VCO V-to-F delay | none | ns | 3.19 | 2.35 | 3.56 | model, blocks schematic | model |  |
-| Mean code at +0.5 FS, model against loop | at most 2 | %FS | 0.1562 | 0.9375 | 0.1562 | model and schematic | agree | met |
-| Loop mean code at +0.5 FS | none |  | 4.969 | 4.969 | 5.078 | model and schematic | agree |  |
-| Model mean code at +0.5 FS | none |  | 4.984 | 4.875 | 5.094 | model and schematic | agree |  |
-| Loop code deviation | none |  | 0.8286 | 0.6607 | 0.8893 | model and schematic | agree |  |
-| Model code deviation | none |  | 0.6493 | 0.5995 | 0.6304 | model and schematic | agree |  |
+| Mean code at +0.5 FS, model against loop | at most 2 | %FS | 0.3125 | 0.9375 | 0.9375 | model and schematic | agree | met |
+| Loop mean code at +0.5 FS | none |  | 4.953 | 4.953 | 5.047 | model and schematic | agree |  |
+| Model mean code at +0.5 FS | none |  | 4.984 | 4.859 | 5.141 | model and schematic | agree |  |
+| Loop code deviation | none |  | 0.9258 | 0.8557 | 1.096 | model and schematic | agree |  |
+| Model code deviation | none |  | 0.6958 | 0.5264 | 0.7472 | model and schematic | agree |  |
 
 ### Logic and flow
 
@@ -277,5 +280,5 @@ behind it. Rows of the results tables that are on the list are marked in their s
 | vco_pole | the V-to-F delay of the VCO gives a pole near 50 MHz at tt, against 200 MHz in the plan |
 | vco_mismatch | the f0 of VCO P against VCO N spreads with mismatch, and one trim word serves both |
 | vco_crossed | at ss, -40 C, 1.62 V with resistors and capacitors low, the VCO misses the plan's frequency budget after trim |
-| cm_error_mismatch | one mismatch sample puts the Gm-C output common mode just outside the plan's 5 mV |
+| spectrum_gap | the transistor spectrum at tt reads 10.6 dB below the model's on the same record |
 | cc_tenth | a planted fault (CC at a tenth of its area) that the model's SNDR does not see |

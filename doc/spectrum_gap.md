@@ -44,12 +44,24 @@ the same commands, gave 62.8 dB against 69.2 dB, with the third harmonic at -50.
    the present one. The Gm's own cubic term does not: ten times the measured gm3 leaves bin 9
    within 0.3 dB.
 
+4. **The same run at tighter settings.** The 4.6 us run of item 1 again, with the loop deck at
+   gear, reltol 1e-4 and a 50 ps step (the reference of doc/loop_timing.md, about three times
+   the cost), on the same design. Summed over the 351 clocks, the counts of each ring strayed
+   from those that the bench curve predicts by 3.4 to 3.7 edges peak to peak, against 6.3 to
+   6.8 edges at the loop deck's own settings; a ring that followed the curve exactly would stay
+   within about 2 (one edge of quantization at each end). The cubic terms of the regression
+   read 1.8 times the bench's for VCO P and 1.1 times for VCO N, but over 351 clocks the count
+   quantization leaves each of them uncertain by about 8 edges a clock per V^3, as large as the
+   terms themselves, so they do not separate the two cases.
+
 ## Open
 
-Whether the loop deck's extra bend is the simulator's or the circuit's (the quantizer's
-sampling flip-flops load the ring phases in the loop and not in the vco bench, and their kick
-could bend the ring) is not settled, and neither is the remaining 3.4 dB on the present Gm,
-which the loop's gain does not suppress as it suppresses the VCO's share. Candidates for that
-share are the RDAC drivers' unequal rise and fall (a data-dependent charge on every
-transition) and the summing node's gate capacitance, which neither the model nor any block
-bench carries.
+The loop deck's tolerance accounts for part of the ring's extra bend: at the tighter settings
+the rings follow the bench curve about twice as closely. A whole 1,024-clock spectrum at those
+settings (about four and a half hours on one core) would settle how much of the 10.6 dB remains,
+and it was not run. The rest may be the circuit's own: the quantizer's sampling flip-flops load
+the ring phases in the loop and not in the vco bench, and their kick could bend the ring. On the
+present Gm about 3.4 dB is left even with twice the bench's bend, a share that the loop's gain
+does not suppress as it suppresses the VCO's; candidates are the RDAC drivers' unequal rise and
+fall (a data-dependent charge on every transition) and the summing node's gate capacitance,
+which neither the model nor any block bench carries.
