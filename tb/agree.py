@@ -7,7 +7,7 @@ TB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, TB)
 import loop_post  # noqa: E402
 import model_bench  # noqa: E402
-import spice_run  # noqa: E402
+import trim  # noqa: E402
 from loop_post import MeasureError  # noqa: E402
 from spice_run import SpiceError  # noqa: E402
 
@@ -15,7 +15,6 @@ from model import figures as model_figures  # noqa: E402
 
 VIN = 0.5
 CODE = 16                     # the loop rows' code, before trim
-LOOP_DECK = "tb/loop.sp"
 
 
 def loop_code(workdir, root, header, netlist, vdd):
@@ -29,7 +28,7 @@ def loop_code(workdir, root, header, netlist, vdd):
     table = os.path.join(workdir, "loop.dat")
     if os.path.exists(table):
         os.remove(table)
-    spice_run.simulate(LOOP_DECK, "loop", workdir, root, header_vin, netlist, {"trim": CODE})
+    trim.run_loop("loop", workdir, root, header_vin, netlist, {"trim": CODE})
     figures = loop_post.loop_figures(loop_post.read_table(table), VIN, vdd)
     return figures["code_mean"], figures["code_rms"]
 
@@ -43,7 +42,7 @@ def main():
     try:
         workdir, header, netlist, vdd, temperature, process = model_bench.corner_environment()
         references = model_bench.references()
-    except SpiceError as missing:
+    except (SpiceError, MeasureError) as missing:
         print(f"agree: {missing}", file=sys.stderr)
         return 2
     root = os.getcwd()

@@ -16,7 +16,7 @@ import spice_run  # noqa: E402
 import trim  # noqa: E402
 import vco  # noqa: E402
 import vco_post  # noqa: E402
-from loop_post import MeasureError  # noqa: E402
+from loop_post import MeasureError, environment_number  # noqa: E402
 from spice_run import SpiceError  # noqa: E402
 
 from model import figures as model_figures  # noqa: E402
@@ -257,15 +257,9 @@ def run_rdac(workdir, header, netlist, references, units=RDAC_UNITS):
     body = "\n".join(f"xu{k} 0 vrefp vrefn en enb low s{k} rdac_unit\nvs{k} s{k} sumhold 0"
                      for k in range(units))
     prints = "\n".join(f'let unit{k} = i(vs{k})\necho "i_unit{k} = $&unit{k}"' for k in range(units))
-    deck = os.path.join(workdir, "model_rdac.sp")
-    with open(deck, "w") as handle:
-        handle.write(RDAC_DECK.format(header=header, netlist=netlist, lows=" ".join(["low"] * 15),
-                                      units=body, prints=prints))
-    returncode, log = spice_run.run_ngspice(deck, workdir)
-    with open(os.path.join(workdir, "model_rdac.log"), "w") as handle:
-        handle.write(log)
-    if returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise ModelBenchError(f"the RDAC mismatch run failed (exit {returncode})")
+    text = RDAC_DECK.format(header=header, netlist=netlist, lows=" ".join(["low"] * 15),
+                            units=body, prints=prints)
+    log = spice_run.run_text(text, "model_rdac", workdir, ModelBenchError)
     figures = spice_run.read_figures(log, [f"i_unit{k}" for k in range(units)] + ["i_in"])
     vrefp, vrefn = references
     return rdac_spread([figures[f"i_unit{k}"] for k in range(units)], figures["i_in"], vrefp - vrefn)
@@ -292,15 +286,6 @@ def vco_table(points, side):
         levels.setdefault(round(sign * point[0], 6), []).append(point[column])
     u = sorted(levels)
     return {"u_v": u, "f_hz": [float(np.mean(levels[value])) for value in u]}
-
-
-def environment_number(name):
-    try:
-        return float(os.environ[name])
-    except KeyError:
-        raise ModelBenchError(f"environment not set: {name!r}")
-    except ValueError:
-        raise ModelBenchError(f"unreadable {name}: {os.environ[name]!r}")
 
 
 def block_parameters(workdir, root, header, netlist, vdd, temperature, process, code, references):
@@ -421,7 +406,7 @@ def main(argv=None):
     try:
         workdir, header, netlist, vdd, temperature, process = corner_environment()
         vrefs = references()
-    except SpiceError as missing:
+    except (SpiceError, MeasureError) as missing:
         print(f"model: {missing}", file=sys.stderr)
         return 2
     root = os.getcwd()

@@ -136,7 +136,10 @@ took 73 min 5 s with one tight-tolerance loop run sharing the cores, and ended t
 The commits after c7dcf6f change documents, plots, the text of signoff/pending, and tb/trim.py
 and tb/spice_run.py, which now share one function to write, run and check a deck (checked by
 pytest and by `signoff sim signoff/norsigma.toml trim --corner tt`, which gave code 14 and
-1.0417 % as in CI); the whole run was not repeated on them. Only a `SIGNOFF PASS`
+1.0417 % as in CI), and tb/agree.py and tb/model_bench.py, which now use that function, the
+trim bench's loop runner and loop_post's environment reader in place of their own copies
+(checked by pytest and by `signoff sim signoff/norsigma.toml agree --corner tt`, which gave
+0.3125 % and the same two means as CI); the whole run was not repeated on them. Only a `SIGNOFF PASS`
 verdict is a sign-off.
 `SIGNOFF OPEN` means that every failing item is on the pending list.
 

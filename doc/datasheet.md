@@ -276,6 +276,7 @@ behind it. Rows of the results tables that are on the list are marked in their s
 
 | Item | What is open |
 | --- | --- |
+| sndr_stretch | the model's SNDR at ff_hot (67.6 dB) misses its stretch row (68 dB) |
 | powerdown_hot_stretch | the power-down current at ff_hot misses its stretch row (20 uA) |
 | vco_pole | the V-to-F delay of the VCO gives a pole near 50 MHz at tt, against 200 MHz in the plan |
 | vco_mismatch | the f0 of VCO P against VCO N spreads with mismatch, and one trim word serves both |

@@ -185,3 +185,13 @@ went in. Blocks are in the order of the signal path.
   VP and VN, and every point of its DC sweep failed gmin and source stepping and fell back on a
   transient operating point (5.6 minutes for the deck). The VCO inputs now sit only on a
   separate deck with one AC run.
+- **A planted fault that crashed the trim bench.** With trim_tail_double the production count
+  at code 16 folds (the ring runs above 50 MHz) and reads in range, the bench picked code 31,
+  and the released loop count folded again, so its check against the clamped ring stopped the
+  bench with an error. signoff counts a crash as no catch. The bench now keeps the clamped
+  frequency when the ring runs beyond what a count can read, and an out-of-range count gives
+  the end code's figure, so the row fails on its figure (149 % at tt).
+- **CMFB common mode under mismatch.** One of 30 samples put the Gm-C output common mode
+  5.28 mV from VCM against the plan's 5 mV. Larger sense pairs or a larger mirror did not help;
+  the CMFB's poly degeneration resistors set it, and at twice their area the worst sample reads
+  3.74 mV (doc/attempts/cm_error_mismatch.md).
