@@ -32,14 +32,26 @@ loop-extremes: build layout
 	  cat build/extremes/$$corner.log; \
 	done; exit $$failed
 
-# the whole loop at tt with a -3 dBFS tone for 1,024 clocks after READY, and the model on the
-# same record (about an hour on one core), recorded in doc/spectrum.md
-SPECTRUM_RUN = signoff sim tb/spectrum/spectrum.toml loop params --corner tt --at vin=0 \
-  --at tone=0.70795 --at ftone=292968.75 --at tstop=11.4u --samples 0 -j 2 --out build/spectrum
-.PHONY: spectrum
+# the whole loop with a -3 dBFS tone for 1,024 clocks after READY at one corner and trim code,
+# and the model on the same record, recorded in a section of doc/spectrum.md; the loop takes two
+# to four hours on one core, and the params bench runs beside it
+CORNER ?= tt
+CODE ?= 16
+SPECTRUM_OUT ?= build/spectrum/$(CORNER)_$(CODE)
+# the loop deck's tolerance for a ring's bend (doc/loop_timing.md, settings on the ring's bend)
+SPECTRUM_SETTINGS ?= --at looptol=5e-4
+SPECTRUM_RUN = signoff sim tb/spectrum/spectrum.toml loop params -D code=$(CODE) --corner $(CORNER) \
+  --at vin=0 --at trim=$(CODE) --at tone=0.70795 --at ftone=292968.75 --at tstop=11.4u \
+  $(SPECTRUM_SETTINGS) --samples 0 -j 2 --out $(SPECTRUM_OUT)
+.PHONY: spectrum spectrum-record
 spectrum: build layout
 	$(SPECTRUM_RUN)
-	$(PYTHON) scripts/spectrum.py build/spectrum --command "$(SPECTRUM_RUN)"
+	$(MAKE) spectrum-record
+
+# doc/spectrum.md from a finished run, without running it again
+spectrum-record:
+	$(PYTHON) scripts/spectrum.py $(SPECTRUM_OUT) --corner $(CORNER) --code $(CODE) \
+	  --command "$(SPECTRUM_RUN)"
 
 pytest: deps build
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,6 @@
 """Model figures: SNDR at two tones, worst SQNR over mismatch seeds, count range, DC code."""
 
+import dataclasses
 import time
 
 import numpy as np
@@ -15,6 +16,9 @@ LOW_TONE_HZ = 50e3       # the low tone is the odd coherent bin nearest this
 BAND_HZ = 1e6
 SNDR_SEED = 1            # unit mismatch draw of the SNDR runs
 SEEDS = range(1, 101)
+GM_SCALES = np.round(np.arange(1.0, 3.001, 0.05), 2)
+MARGIN_POINTS = 16384
+COUNT_RANGE = (1, 14)    # counts a VCO may reach in a clock without being flagged
 DC_SETTLE = 256          # clocks from rest before the DC window, 2.56 us at 100 MHz
 DC_WINDOW = 64
 
@@ -66,54 +70,101 @@ def count_range(count):
     return ranges, int(loop.flagged(count).sum())
 
 
-def sndr_figures(params, points=POINTS):
-    start = time.process_time()
-    bins = (high_bin(params, points), low_bin(params, points))
-    lanes = [tone_lane(params, b, points) for b in bins]
-    record = loop.simulate(params, lanes, SETTLE + points)
-    codes = record.code[:, SETTLE:]
-    high = spectrum.sndr(codes[0], bins[0], params.clock_hz, BAND_HZ)[2]
-    low = spectrum.sndr(codes[1], bins[1], params.clock_hz, BAND_HZ)[2]
-    return {"sndr_333k_db": float(high), "sndr_50k_db": float(low), "sndr_db": float(min(high, low)),
-            "high_bin": bins[0], "low_bin": bins[1],
-            "count": record.count[:, :, SETTLE:], "seconds": time.process_time() - start}
+def tone_lanes(params, points):
+    """The high and low tones of the SNDR figure, each with the mismatch of SNDR_SEED and noise."""
+    return [tone_lane(params, high_bin(params, points), points), tone_lane(params, low_bin(params, points), points)]
 
 
-def sqnr_figures(params, points=POINTS, seeds=SEEDS):
+def sqnr_lanes(params, points, seeds=SEEDS):
+    """The high tone under each seed of RDAC unit mismatch, with the VCOs nominal and noise off."""
+    tone = tone_lane(params, high_bin(params, points), points)
+    return [dataclasses.replace(tone, mismatch_seed=seed, vco_mismatch=False, noise=False) for seed in seeds]
+
+
+def spread_lanes(params, points, seeds=SEEDS):
+    """The high tone under each seed of RDAC and VCO mismatch, with every noise source on."""
+    tone = tone_lane(params, high_bin(params, points), points)
+    return [dataclasses.replace(tone, mismatch_seed=seed) for seed in seeds]
+
+
+def margin_lanes(params, points, scales=GM_SCALES):
+    """The high tone of the SNDR run with Gm (and its cubic term) scaled."""
+    tone = tone_lane(params, high_bin(params, points), points)
+    return [dataclasses.replace(tone, gm_scale=float(scale)) for scale in scales]
+
+
+def sndr_of(codes, tone_bin, params):
+    return spectrum.sndr(codes, tone_bin, params.clock_hz, BAND_HZ)[2]
+
+
+def margin(scales, within):
+    """Largest scale up to which every scale keeps its counts within range, or 0 if the first
+    does not. scales must rise."""
+    best = 0.0
+    for scale, good in zip(scales, within):
+        if not good:
+            break
+        best = float(scale)
+    return best
+
+
+def gm_margin(count, scales=GM_SCALES):
+    """Largest scale of Gm whose lane (counts of shape (lanes, 2, clocks)) keeps every count of
+    either VCO within COUNT_RANGE."""
+    low, high = COUNT_RANGE
+    return margin(scales, np.all((count >= low) & (count <= high), axis=(1, 2)))
+
+
+def gm_margin_figures(params, points=MARGIN_POINTS, scales=GM_SCALES):
+    count = loop.simulate(params, margin_lanes(params, points, scales), SETTLE + points).count
+    return {"gm_margin": gm_margin(count[:, :, SETTLE:], scales)}
+
+
+def all_figures(params, points=POINTS, seeds=SEEDS, scales=GM_SCALES):
+    """Every model figure from one run of all lanes, which costs far less than a run each
+    because the time goes into the clock loop rather than the lanes."""
     start = time.process_time()
+    groups = {"tones": tone_lanes(params, points), "sqnr": sqnr_lanes(params, points, seeds),
+              "spread": spread_lanes(params, points, seeds), "margin": margin_lanes(params, points, scales)}
+    record = loop.simulate(params, [lane for lanes in groups.values() for lane in lanes], SETTLE + points)
+    codes, counts, first = {}, {}, 0
+    for name, lanes in groups.items():
+        codes[name] = record.code[first:first + len(lanes), SETTLE:]
+        counts[name] = record.count[first:first + len(lanes), :, SETTLE:]
+        first += len(lanes)
+
     seeds = list(seeds)
-    tone_bin = high_bin(params, points)
-    lanes = [tone_lane(params, tone_bin, points, mismatch_seed=seed) for seed in seeds]
-    record = loop.simulate(params, lanes, SETTLE + points, noise=False)
-    values = spectrum.sndr(record.code[:, SETTLE:], tone_bin, params.clock_hz, BAND_HZ)[2]
-    value, seed = worst(values, seeds)
-    return {"sqnr_worst_db": value, "sqnr_worst_seed": seed, "sqnr_median_db": float(np.median(values)),
-            "count": record.count[:, :, SETTLE:], "seconds": time.process_time() - start}
+    bins = (high_bin(params, points), low_bin(params, points))
+    high, low = (float(sndr_of(codes["tones"][k], bins[k], params)) for k in (0, 1))
+    sqnr = sndr_of(codes["sqnr"], bins[0], params)
+    spread = sndr_of(codes["spread"], bins[0], params)
+    sqnr_worst, sqnr_seed = worst(sqnr, seeds)
+    spread_worst, spread_seed = worst(spread, seeds)
 
-
-def all_figures(params, points=POINTS):
-    tones = sndr_figures(params, points)
-    seeds = sqnr_figures(params, points)
-    (p_low, p_high), (n_low, n_high) = count_range(np.concatenate([tones["count"], seeds["count"]]))[0]
-    flagged = count_range(tones["count"])[1] + count_range(seeds["count"])[1]
+    judged = np.concatenate([counts["tones"], counts["sqnr"], counts["spread"]])
+    (p_low, p_high), (n_low, n_high) = count_range(judged)[0]
     return {
         "corner": params.corner or "-",
         "points": points,
-        "high_bin": tones["high_bin"],
-        "low_bin": tones["low_bin"],
-        "sndr_333k_db": round(tones["sndr_333k_db"], 2),
-        "sndr_50k_db": round(tones["sndr_50k_db"], 2),
-        "sndr_db": round(tones["sndr_db"], 2),
-        "sqnr_worst_db": round(seeds["sqnr_worst_db"], 2),
-        "sqnr_worst_seed": seeds["sqnr_worst_seed"],
-        "sqnr_median_db": round(seeds["sqnr_median_db"], 2),
+        "high_bin": bins[0],
+        "low_bin": bins[1],
+        "sndr_333k_db": round(high, 2),
+        "sndr_50k_db": round(low, 2),
+        "sndr_db": round(min(high, low), 2),
+        "sqnr_worst_db": round(sqnr_worst, 2),
+        "sqnr_worst_seed": sqnr_seed,
+        "sqnr_median_db": round(float(np.median(sqnr)), 2),
+        "sndr_mismatch_worst_db": round(spread_worst, 2),
+        "sndr_mismatch_worst_seed": spread_seed,
+        "sndr_mismatch_median_db": round(float(np.median(spread)), 2),
+        "gm_margin": gm_margin(counts["margin"], scales),
         "count_min_p": p_low,
         "count_max_p": p_high,
         "count_min_n": n_low,
         "count_max_n": n_high,
         "count_min": min(p_low, n_low),
         "count_max": max(p_high, n_high),
-        "flagged_clocks": flagged,
-        "sndr_run_s": round(tones["seconds"], 1),
-        "sqnr_run_s": round(seeds["seconds"], 1),
+        "flagged_clocks": count_range(judged)[1],
+        "lanes": first,
+        "model_run_s": round(time.process_time() - start, 1),
     }

@@ -16,6 +16,7 @@ SIZE = STATES + 7
 SUBSTEPS = 4
 NOISE_SEED = 20250
 START_ONES = 8
+VCO_STREAM = 2           # second key of a seed's VCO draws, so the RDAC draws stay as they were
 
 
 @dataclasses.dataclass(frozen=True)
@@ -23,6 +24,9 @@ class Lane:
     frequency_hz: float = 0.0    # 0 holds vin at amplitude
     amplitude: float = 0.0       # vin peak, fraction of FS
     mismatch_seed: int = None    # None leaves every unit at its nominal value
+    vco_mismatch: bool = True    # False keeps both VCOs nominal under a mismatch seed
+    gm_scale: float = 1.0
+    noise: bool = True           # False keeps this lane quiet in a run with noise
 
 
 @dataclasses.dataclass
@@ -47,10 +51,29 @@ def phase_bits(previous, current):
     return (stage_toggles(previous, current) % 2).astype(np.int8)
 
 
+def last_edge(theta, odd_fraction=0.5):
+    """Index of the last ring edge at or before the phase theta, in edges of even spacing.
+
+    The ring's edges alternate between its rising and falling stages, so they come in pairs:
+    edge 2k at theta = 2k and edge 2k + 1 at 2k + 2 odd_fraction. Even spacing (0.5) gives
+    floor(theta).
+    """
+    pair = np.floor(theta / 2)
+    return 2 * pair + (theta - 2 * pair >= 2 * odd_fraction)
+
+
 def unit_draws(params, seed):
     if seed is None:
         return np.zeros((2, STAGES))
     return params.ru_sigma * np.random.default_rng(seed).standard_normal((2, STAGES))
+
+
+def vco_draws(params, lane):
+    """Relative f0 and Kv offsets of VCO P and VCO N, shape (2, 2): (f0, Kv) by side."""
+    if lane.mismatch_seed is None or not lane.vco_mismatch:
+        return np.zeros((2, 2))
+    normal = np.random.default_rng((lane.mismatch_seed, VCO_STREAM)).standard_normal((2, 2))
+    return normal * np.array([params.vco_f0_sigma, params.vco_kv_sigma])
 
 
 def summing_weights(params, draws):
@@ -65,10 +88,11 @@ def capacitance_matrix(params):
     return np.array([[params.cl_f + params.cc_f, -params.cc_f], [-params.cc_f, vp_total]])
 
 
-def rate_matrix(params, curves, alpha, omega, amplitude):
+def rate_matrix(params, curves, alpha, omega, amplitude, offsets=np.zeros((2, 2)), gm_scale=1.0):
     """F with dx/dt = F [x, w]: states x, held inputs w.
 
-    alpha holds one value per side; the input noise splits evenly over the two sides.
+    alpha holds one value per side; the input noise splits evenly over the two sides. offsets
+    are the relative f0 and Kv offsets of each VCO (vco_draws).
     """
     def unit(index):
         row = np.zeros(SIZE)
@@ -89,14 +113,15 @@ def rate_matrix(params, curves, alpha, omega, amplitude):
              (ON, VN, FN, UN, THETA_N, RES_N, sn, -1.0, 1))
     for out, vco_in, follower, delayed, theta, residual, summing, sign, side in sides:
         rates[follower] = (params.follower_gain * summing - unit(follower)) / params.follower_tau_s
-        out_current = (sign * (params.gm_s * vd + unit(GM3)) - unit(out) / params.ro_ohm
+        out_current = (sign * (gm_scale * params.gm_s * vd + unit(GM3)) - unit(out) / params.ro_ohm
                        - (unit(out) - unit(vco_in)) / params.rb_ohm)
         in_current = (unit(out) - unit(vco_in)) / params.rb_ohm + params.cf_f * rates[follower]
         rates[out] = inverse[0, 0] * out_current + inverse[0, 1] * in_current
         rates[vco_in] = inverse[1, 0] * out_current + inverse[1, 1] * in_current
         rates[delayed] = (unit(vco_in) - unit(delayed)) / params.vco_tau_s
-        rates[theta] = EDGES_PER_PERIOD * (curves.f0_hz[side] * unit(ONE)
-                                           + curves.kv_hz_per_v[side] * unit(delayed)
+        f0_scale, kv_scale = 1 + offsets[side]
+        rates[theta] = EDGES_PER_PERIOD * (f0_scale * curves.f0_hz[side] * unit(ONE)
+                                           + kv_scale * curves.kv_hz_per_v[side] * unit(delayed)
                                            + unit(residual))
     return rates
 
@@ -118,14 +143,28 @@ class Loop:
 
         draws = np.array([unit_draws(params, lane.mismatch_seed) for lane in lanes])
         self.alpha, self.beta = summing_weights(params, draws)
+        offsets = np.array([vco_draws(params, lane) for lane in lanes])
+        self.f0_scale, self.kv_scale = 1 + offsets[:, :, 0], 1 + offsets[:, :, 1]
+        self.gm_scale = np.array([lane.gm_scale for lane in lanes])
         self.omega = np.array([2 * np.pi * lane.frequency_hz for lane in lanes])
         self.half_swing = np.array([params.full_scale_v / 2 * lane.amplitude for lane in lanes])
-        self.rates = np.array([rate_matrix(params, self.curves, a, w, lane.amplitude)
-                               for a, w, lane in zip(self.alpha, self.omega, self.lanes)])
+        self.rates = np.array([rate_matrix(params, self.curves, a, w, lane.amplitude, o, lane.gm_scale)
+                               for a, w, lane, o in zip(self.alpha, self.omega, self.lanes, offsets)])
         self.step = np.array([step_matrix(r, self.substep) for r in self.rates])
         self.to_middle = np.array([step_matrix(r, self.substep / 2)[[UP, UN]] for r in self.rates])
         inverse = np.linalg.inv(capacitance_matrix(params))
         self.charge_to_out, self.charge_to_in = inverse[0, 1], inverse[1, 1]
+
+    def frequency(self, u):
+        """Each lane's VCO frequencies at inputs u, shape (lanes, 2), with its mismatch offsets."""
+        f0 = self.curves.f0_hz
+        shifted = self.f0_scale * f0 + self.kv_scale * (self.curves.frequency(u, clip=False) - f0)
+        return np.maximum(shifted, 0.0)
+
+    def residual(self, u):
+        """Each lane's VCO frequency less its linear part, as rate_matrix takes it."""
+        return (self.frequency(u) - self.f0_scale * self.curves.f0_hz
+                - self.kv_scale * self.curves.kv_hz_per_v * u)
 
     def dac_level(self, bits):
         """DAC part of SP - VCM and SN - VCM, shape (lanes, 2)."""
@@ -150,11 +189,13 @@ class Loop:
         lanes = len(self.lanes)
         rng = np.random.default_rng(seed)
         h = self.substep
-        jitter = p.jitter_s if noise else 0.0
-        thermal_rms = np.sqrt(p.noise_v2_hz / (2 * h)) if noise else 0.0
+        noisy = np.array([float(noise and lane.noise) for lane in self.lanes])
+        drawing = bool(noisy.any())
+        jitter = p.jitter_s * noisy[:, None]
+        thermal_rms = np.sqrt(p.noise_v2_hz / (2 * h)) * noisy
         # white frequency noise: S_f = 2 (1 MHz)^2 L, a phase walk of S_f / 2 per second
         walk_rms = EDGES_PER_PERIOD * np.sqrt(1e12 * 10 ** (p.phase_noise_dbc_hz / 10)
-                                              * self.period) if noise else 0.0
+                                              * self.period) * noisy[:, None]
         half_cos = np.cos(self.omega * h / 2)
         half_sin = np.sin(self.omega * h / 2)
 
@@ -166,37 +207,38 @@ class Loop:
         bits = np.zeros((lanes, 2, STAGES), dtype=np.int8)
         bits[:, :, :START_ONES] = 1
         z[:, [DAC_P, DAC_N]] = self.dac_level(bits)
-        position = np.floor(z[:, [THETA_P, THETA_N]])
+        odd = p.vco_odd_fraction
+        position = last_edge(z[:, [THETA_P, THETA_N]], odd)
 
         code = np.zeros((lanes, clocks), dtype=np.int16)
         count = np.zeros((lanes, 2, clocks), dtype=np.int16)
         for k in range(clocks):
             # rising edge: sample both rings
-            if walk_rms:
+            if drawing:
                 z[:, [THETA_P, THETA_N]] += walk_rms * rng.standard_normal((lanes, 2))
             delayed = z[:, [UP, UN]]
-            late = jitter * rng.standard_normal((lanes, 1)) if jitter else 0.0
-            theta = z[:, [THETA_P, THETA_N]] + EDGES_PER_PERIOD * self.curves.frequency(delayed) * late
-            sample = np.floor(theta)
+            late = jitter * rng.standard_normal((lanes, 1)) if drawing else 0.0
+            theta = z[:, [THETA_P, THETA_N]] + EDGES_PER_PERIOD * self.frequency(delayed) * late
+            sample = last_edge(theta, odd)
             new_bits = phase_bits(position, sample)
             count[:, :, k] = sample - position
             position = sample
             ones = new_bits.sum(-1)
             code[:, k] = ones[:, 0] - ones[:, 1]
 
-            self.advance(z, rng, thermal_rms, half_cos, half_sin)
+            self.advance(z, rng, thermal_rms if drawing else None, half_cos, half_sin)
 
             # falling edge: retimed bits to the RDAC and CDAC
             old_inputs = z[:, STATES:].copy()
             z[:, [DAC_P, DAC_N]] = self.dac_level(new_bits)
             jump = self.cdac_jump(bits.sum(-1), ones)
             bits = new_bits
-            if jitter:
+            if drawing:
                 late = jitter * rng.standard_normal((lanes, 1))
                 z[:, :STATES] += late * self.late_update_rates(old_inputs, z, jump)
             z[:, :STATES] += jump
 
-            self.advance(z, rng, thermal_rms, half_cos, half_sin)
+            self.advance(z, rng, thermal_rms if drawing else None, half_cos, half_sin)
         return Record(code, count)
 
     def late_update_rates(self, old_inputs, z, jump):
@@ -210,7 +252,7 @@ class Loop:
         old_inputs = old_inputs.copy()
         for inputs in (old_inputs, new_inputs):
             dac = inputs[:, [DAC_P - STATES, DAC_N - STATES]]
-            inputs[:, GM3 - STATES] = self.params.gm3_a_per_v3 * self.differential(
+            inputs[:, GM3 - STATES] = self.gm_scale * self.params.gm3_a_per_v3 * self.differential(
                 z[:, SIN], dac, z[:, NOISE]) ** 3
         return (np.einsum("lij,lj->li", self.rates[:, :, STATES:], old_inputs - new_inputs)
                 - np.einsum("lij,lj->li", self.rates[:, :, :STATES], jump))
@@ -223,13 +265,13 @@ class Loop:
         """
         lanes = len(self.lanes)
         for _ in range(self.substeps):
-            if thermal_rms:
+            if thermal_rms is not None:
                 z[:, NOISE] = thermal_rms * rng.standard_normal(lanes)
             sine = z[:, SIN] * half_cos + z[:, COS] * half_sin
             vd = self.differential(sine, z[:, [DAC_P, DAC_N]], z[:, NOISE])
-            z[:, GM3] = self.params.gm3_a_per_v3 * vd ** 3
+            z[:, GM3] = self.gm_scale * self.params.gm3_a_per_v3 * vd ** 3
             middle = np.matmul(self.to_middle, z[:, :, None])[:, :, 0]
-            z[:, [RES_P, RES_N]] = self.curves.residual(middle)
+            z[:, [RES_P, RES_N]] = self.residual(middle)
             z[:, :STATES] = np.matmul(self.step, z[:, :, None])[:, :, 0]
 
 

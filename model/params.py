@@ -24,6 +24,8 @@ The model bench measures the blocks at a corner and writes one flat JSON object 
 | follower_gain | 1 | FP over SP |
 | follower_tau_s | s | follower pole |
 | vco_tau_s | s | V-to-F delay, one pole |
+| vco_odd_fraction | 1 | where the odd edge of each edge pair falls, as a fraction of the pair (optional, 0.5) |
+| vco_f0_sigma, vco_kv_sigma | 1 | relative sigma of each VCO's f0 and Kv from mismatch (optional, 0) |
 | vco_p, vco_n | object | measured curve of each VCO: {"u_v": [...], "f_hz": [...]}, input VP - VCM (VN - VCM) |
 | phase_noise_dbc_hz | dBc/Hz | L(1 MHz) of each VCO at its f0, taken as white frequency noise |
 | jitter_s | s | rms jitter of every clock edge |
@@ -43,10 +45,13 @@ TABLE_POINTS = 7
 POSITIVE = ("clock_hz", "full_scale_v", "vrefp_v", "vdd_v", "rin_ohm", "ru_ohm", "gm_s",
             "ro_ohm", "cl_f", "cc_f", "rb_ohm", "cf_f", "c2_f", "cu_f", "follower_gain",
             "follower_tau_s", "vco_tau_s")
-NOT_NEGATIVE = ("vrefn_v", "ru_sigma", "ron_ohm", "jitter_s", "noise_v2_hz")
+NOT_NEGATIVE = ("vrefn_v", "ru_sigma", "ron_ohm", "jitter_s", "noise_v2_hz", "vco_f0_sigma",
+                "vco_kv_sigma")
+FRACTIONS = ("vco_odd_fraction",)
 SIGNED = ("gm3_a_per_v3", "phase_noise_dbc_hz")
 TABLES = ("vco_p", "vco_n")
-OPTIONAL = {"ron_ohm": 0.0, "corner": ""}
+OPTIONAL = {"ron_ohm": 0.0, "vco_odd_fraction": 0.5, "vco_f0_sigma": 0.0, "vco_kv_sigma": 0.0,
+            "corner": ""}
 
 
 class ParameterError(ValueError):
@@ -87,6 +92,9 @@ class Params:
     jitter_s: float
     noise_v2_hz: float
     ron_ohm: float = 0.0
+    vco_odd_fraction: float = 0.5
+    vco_f0_sigma: float = 0.0
+    vco_kv_sigma: float = 0.0
     corner: str = ""
 
     @property
@@ -133,7 +141,7 @@ def table(data, key):
 def from_dict(data):
     if not isinstance(data, dict):
         raise ParameterError("expected a JSON object")
-    known = set(POSITIVE + NOT_NEGATIVE + SIGNED + TABLES) | set(OPTIONAL)
+    known = set(POSITIVE + NOT_NEGATIVE + SIGNED + FRACTIONS + TABLES) | set(OPTIONAL)
     unknown = sorted(set(data) - known)
     if unknown:
         raise ParameterError(f"unknown keys: {', '.join(unknown)}")
@@ -142,7 +150,7 @@ def from_dict(data):
         raise ParameterError(f"missing keys: {', '.join(missing)}")
 
     values = {}
-    for key in POSITIVE + NOT_NEGATIVE + SIGNED:
+    for key in POSITIVE + NOT_NEGATIVE + SIGNED + FRACTIONS:
         if key not in data:
             values[key] = OPTIONAL[key]
             continue
@@ -151,6 +159,8 @@ def from_dict(data):
             raise ParameterError(f"{key}: must be positive, got {values[key]}")
         if key in NOT_NEGATIVE and values[key] < 0:
             raise ParameterError(f"{key}: must not be negative, got {values[key]}")
+        if key in FRACTIONS and not 0 < values[key] < 1:
+            raise ParameterError(f"{key}: must lie between 0 and 1, got {values[key]}")
     for key in TABLES:
         values[key] = table(data, key)
     corner = data.get("corner", "")

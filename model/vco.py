@@ -33,11 +33,11 @@ class Curves:
             value = value * u + c
         return value
 
-    def frequency(self, u):
+    def frequency(self, u, clip=True):
         inside = np.clip(u, self.u_low, self.u_high)
         f = self.horner(self.coefficients, inside)
         f = f + np.where(u > self.u_high, self.slope_high, self.slope_low) * (u - inside)
-        return np.maximum(f, 0.0)
+        return np.maximum(f, 0.0) if clip else f
 
     def residual(self, u):
         return self.frequency(u) - self.f0_hz - self.kv_hz_per_v * u

@@ -26,6 +26,11 @@ FIGURES = {
         ("Kv of VCO P against VCO N", lambda f: 200 * (f["kv_p"] - f["kv_n"]) / (f["kv_p"] + f["kv_n"]), "%", "abs", NO_BUDGET),
         ("f0 of VCO P", lambda f: f["f0_p_mhz"], "MHz", "abs", NO_BUDGET),
     ],
+    "vco_f0": [
+        ("f0 of VCO P against VCO N", lambda f: 200 * (f["f0_p_mhz"] - f["f0_n_mhz"]) / (f["f0_p_mhz"] + f["f0_n_mhz"]),
+         "%", "abs", NO_BUDGET),
+        ("f0 of VCO P", lambda f: f["f0_p_mhz"], "MHz", "abs", NO_BUDGET),
+    ],
 }
 
 

@@ -7,7 +7,9 @@ TB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, TB)
 import loop_post  # noqa: E402
 import model_bench  # noqa: E402
+import spice_run  # noqa: E402
 import trim  # noqa: E402
+import vco  # noqa: E402
 from loop_post import MeasureError  # noqa: E402
 from spice_run import SpiceError  # noqa: E402
 
@@ -48,8 +50,9 @@ def main():
     root = os.getcwd()
     try:
         loop_mean, loop_std = loop_code(workdir, root, header, netlist, vdd)
+        # the model's DC code needs f0 and Kv of the rings, not their bend
         parameters = model_bench.block_parameters(workdir, root, header, netlist, vdd, temperature,
-                                                  process, CODE, references)
+                                                  process, CODE, references, vco.LOOSE)
         model_mean, model_std = model_figures.dc_code(model_bench.model_of(parameters, workdir), VIN)
     except (SpiceError, MeasureError) as failure:
         print(f"agree: {failure}", file=sys.stderr)
@@ -63,4 +66,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    spice_run.print_cpu()
+    sys.exit(status)

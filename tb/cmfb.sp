@@ -163,5 +163,6 @@ if overshoot_pct > 0.01
   let pm_step_deg = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
 end
 echo "pm_step_deg = $&pm_step_deg"
+shell python3 $ROOT/scripts/bench_cpu.py --ngspice
 .endc
 .end

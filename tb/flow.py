@@ -198,4 +198,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    status = main(sys.argv[1:])
+    # the flow's own CPU, for the CI cost table (scripts/bench_cpu.py)
+    times = os.times()
+    print(f"cpu_s = {times.user + times.system + times.children_user + times.children_system:.1f}")
+    sys.exit(status)

@@ -14,6 +14,8 @@ norsigma loop: whole core and sequencer converting a DC input
 .param tstep=800n
 .param tone=0
 .param ftone=292.96875k
+.param looptol=1.5e-3
+.param loopstep=1n
 .param bit0={vdd*(trim-2*floor(trim/2))}
 .param bit1={vdd*(floor(trim/2)-2*floor(trim/4))}
 .param bit2={vdd*(floor(trim/4)-2*floor(trim/8))}
@@ -67,22 +69,25 @@ Xcore vdd 0 vrefp vrefn inp inn clk en clamp t0 t1 t2 t3 t4
 + norsigma_core
 
 * saved nodes
-.save v(clk) v(pd) v(ready) i(vidd) v(xcore.sp) v(xcore.sn)
+.save v(clk) v(pd) v(ready) i(vidd) v(xcore.sp) v(xcore.sn) v(xcore.vp) v(xcore.vn) v(xcore.vcm)
 .save v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9) v(dp10) v(dp11) v(dp12) v(dp13) v(dp14) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14)
 
 * KLU factors this 1,600-device matrix three times faster than SPARSE, and bypass skips
 * devices whose terminals have not moved. A reltol of 1.5e-3 with the sine clock matches a gear
 * run at 1e-4 and 50 ps on f0 and the code mean, with 20 % fewer iterations (doc/loop_timing.md).
-.option klu bypass=1 reltol=1.5e-3
+* The spectrum run sets looptol and loopstep tighter, because a ring's bend needs more
+* (doc/loop_timing.md, settings on the ring's bend).
+.option klu bypass=1 reltol={looptol}
 
-.tran 1n {tstop}
+.tran {loopstep} {tstop}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata loop.dat v(clk) v(pd) v(ready) i(vidd) v(xcore.sp) v(xcore.sn) v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9) v(dp10) v(dp11) v(dp12) v(dp13) v(dp14) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14)
+wrdata loop.dat v(clk) v(pd) v(ready) i(vidd) v(xcore.sp) v(xcore.sn) v(xcore.vp) v(xcore.vn) v(xcore.vcm) v(dp0) v(dp1) v(dp2) v(dp3) v(dp4) v(dp5) v(dp6) v(dp7) v(dp8) v(dp9) v(dp10) v(dp11) v(dp12) v(dp13) v(dp14) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14)
 rusage elapsed totiter traniter tranpoints tranaccept tranrej
+shell python3 $ROOT/scripts/bench_cpu.py --ngspice
 .endc
 .end

@@ -13,7 +13,6 @@ TB = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, TB)
 sys.path.insert(0, os.path.dirname(TB))
 import spice_run  # noqa: E402
-import trim  # noqa: E402
 import vco  # noqa: E402
 import vco_post  # noqa: E402
 from loop_post import MeasureError, environment_number  # noqa: E402
@@ -33,6 +32,10 @@ NOISE_POWER_TONE = 0.09        # V^2 of a -3 dBFS tone, as tb/noise.sp takes it
 NOISE_BAND = (1e3, 1e6)
 BOLTZMANN = 1.380649e-23
 CLOCK_JITTER = 1e-12           # s rms of the clock source, assumed
+# f0 and Kv of VCO P against VCO N, relative sigma over 30 mismatch samples at tt (make mismatch,
+# doc/mismatch.md); each VCO draws its own offset at sigma / sqrt(2)
+VCO_F0_SPREAD = 0.124
+VCO_KV_SPREAD = 0.038
 CLOCK_HZ = 100e6
 FULL_SCALE = 0.6               # V, differential peak at vin = 1
 RDAC_UNITS = 100
@@ -288,7 +291,8 @@ def vco_table(points, side):
     return {"u_v": u, "f_hz": [float(np.mean(levels[value])) for value in u]}
 
 
-def block_parameters(workdir, root, header, netlist, vdd, temperature, process, code, references):
+def block_parameters(workdir, root, header, netlist, vdd, temperature, process, code, references,
+                     vco_settings=None):
     """The model's parameters (model/params.py) at this corner, from the block runs."""
     tables = run_blocks(workdir, root, header, netlist, code)
 
@@ -322,7 +326,7 @@ def block_parameters(workdir, root, header, netlist, vdd, temperature, process, 
     rin, ru, sigma_ru = run_rdac(workdir, header, netlist, references)
     density, _ = noise_density(workdir, root, header, netlist)
 
-    ring = vco.run(workdir, root, header, netlist, vdd, process, code)
+    ring = vco.run(workdir, root, header, netlist, vdd, process, code, vco_settings)
     points = [point for point in vco_post.sweep(vco_post.read_table(os.path.join(workdir, "vco.dat")), vdd)
               if point[0] < vco_post.SATURATION_DRIVE]
     power = ring["ivco_ua"] * 1e-6 * vdd
@@ -336,6 +340,8 @@ def block_parameters(workdir, root, header, netlist, vdd, temperature, process, 
         "gm_s": gm, "gm3_a_per_v3": gm3, "ro_ohm": 1 / go, "cl_f": cl, "cc_f": cc, "rb_ohm": rb,
         "cf_f": cf, "c2_f": c2, "cu_f": cu, "follower_gain": 1.0, "follower_tau_s": tau_f,
         "vco_tau_s": ring["delay_ns"] * 1e-9,
+        "vco_odd_fraction": ring["odd_edge_fraction"],
+        "vco_f0_sigma": VCO_F0_SPREAD / math.sqrt(2), "vco_kv_sigma": VCO_KV_SPREAD / math.sqrt(2),
         "vco_p": vco_table(points, "p"), "vco_n": vco_table(points, "n"),
         "phase_noise_dbc_hz": phase_noise_estimate(power, f0, vdd, temperature),
         "jitter_s": CLOCK_JITTER, "noise_v2_hz": density,
@@ -380,6 +386,7 @@ def parameter_figures(parameters):
         "cu_ff": parameters["cu_f"] * 1e15,
         "follower_pole_mhz": 1e-6 / (2 * math.pi * parameters["follower_tau_s"]),
         "vco_delay_ns": parameters["vco_tau_s"] * 1e9,
+        "vco_odd_fraction": parameters["vco_odd_fraction"],
         "f0_p_mhz": float(np.interp(0.0, p["u_v"], p["f_hz"])) * 1e-6,
         "f0_n_mhz": float(np.interp(0.0, n["u_v"], n["f_hz"])) * 1e-6,
         "ru_sigma_pct": parameters["ru_sigma"] * 100,
@@ -399,7 +406,7 @@ def print_figures(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tb/model_bench.py")
     parser.add_argument("--code", type=int, choices=range(32), metavar="CODE",
-                        help="run the blocks at this trim code, not the production code")
+                        help="run the blocks at this trim code, not the 27 C code of the process")
     parser.add_argument("--params-only", action="store_true",
                         help="write model_params.json and print the block figures, no model run")
     options = parser.parse_args(argv)
@@ -412,17 +419,14 @@ def main(argv=None):
     root = os.getcwd()
     try:
         if options.code is None:
-            # the code production would set at 27 C and 1.8 V for this process
-            try:
-                code, count = trim.production_code(workdir, header, netlist, root)
-            except trim.OutOfRange as outside:
-                # production rejects such a die, and the model runs at the nearer end code
-                code, count = outside.nearest, outside.count
-                print(f"model: {outside}, so the model runs at end code {code}", file=sys.stderr)
-            print_figures({"trim_code": code, "trim_count": count})
+            # The table holds the code production sets at 27 C and 1.8 V, and the trim bench's
+            # code_from_table row fails CI when the production count at a corner disagrees.
+            code = vco.corner_code(os.environ.get("SIGNOFF_TRIM_CODE"))
+            if code is None:
+                code = vco.process_code(process)
         else:
             code = options.code
-            print_figures({"trim_code": code})
+        print_figures({"trim_code": code})
         parameters = block_parameters(workdir, root, header, netlist, vdd, temperature, process,
                                       code, vrefs)
         values = model_of(parameters, workdir)
@@ -436,4 +440,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    spice_run.print_cpu()
+    sys.exit(status)

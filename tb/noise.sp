@@ -67,5 +67,6 @@ noise v(vp, vn) vin dec 20 10 1meg 1
 setplot noise4
 let snr10 = 10 * log10(ps / inoise_total^2)
 echo "snr_10hz_db = $&snr10"
+shell python3 $ROOT/scripts/bench_cpu.py --ngspice
 .endc
 .end

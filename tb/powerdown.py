@@ -81,4 +81,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    spice_run.print_cpu()
+    sys.exit(status)

@@ -67,5 +67,6 @@ meas tran idd_avg avg i(vidd) from=1.65u to=2.65u
 let idd_tran_ua = idd_avg*1e6
 echo "idd_tran_ua = $&idd_tran_ua"
 rusage traniter tranpoints
+shell python3 $ROOT/scripts/bench_cpu.py --ngspice
 .endc
 .end

@@ -287,5 +287,6 @@ echo "ck_rise_ps = $v_ckr"
 echo "ck_fall_ps = $v_ckf"
 echo "clk_rise_ps = $v_clr"
 echo "clk_fall_ps = $v_clf"
+shell python3 $ROOT/scripts/bench_cpu.py --ngspice
 .endc
 .end

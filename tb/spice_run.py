@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 
 
 class SpiceError(Exception):
@@ -137,3 +138,13 @@ def run_text(text, name, workdir, failure=SpiceError, errors=r"^\s*Error"):
     if re.search(errors, log, re.MULTILINE):
         raise failure(f"ngspice reported an error in {name}")
     return log
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def print_cpu(stream=None):
+    print(f"cpu_s = {cpu_seconds():.1f}", file=stream or sys.stdout)

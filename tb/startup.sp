@@ -107,5 +107,6 @@ echo "unitn_dc_error_pct = $&unitn_error"
 echo "unitv_dc_error_pct = $&unitv_error"
 echo "vbn_final = $&vbn2"
 echo "vbv_final = $&vbv2"
+shell python3 $ROOT/scripts/bench_cpu.py --ngspice
 .endc
 .end

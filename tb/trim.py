@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "scripts"))
 import loop_post  # noqa: E402
 import production_trim  # noqa: E402
 import spice_run  # noqa: E402
+import vco  # noqa: E402
 from spice_run import SpiceError, environment, run_ngspice  # noqa: E402
 
 TARGET_HZ = 25e6
@@ -372,6 +373,12 @@ def released_frequency(code, workdir, header, netlist, root):
     return production_trim.frequency_hz(count)
 
 
+def table_code(process, corner_text=None):
+    """The code the model and vco benches take for this corner: its own trim_code, or its process's."""
+    code = vco.corner_code(corner_text)
+    return vco.process_code(process) if code is None else code
+
+
 def check_fold(clamped, released):
     """Raise TrimError when the loop count and the ring's own period disagree.
 
@@ -386,6 +393,10 @@ def check_fold(clamped, released):
 def main():
     try:
         workdir, header, netlist, vdd = environment()
+        process = os.environ.get("SIGNOFF_PROCESS")
+        if not process:
+            raise TrimError("environment not set: 'SIGNOFF_PROCESS'")
+        expected = table_code(process, os.environ.get("SIGNOFF_TRIM_CODE"))
     except SpiceError as missing:
         print(f"trim: {missing}", file=sys.stderr)
         return 2
@@ -414,10 +425,15 @@ def main():
     print(f"count = {count}")
     print(f"f16_loop_mhz = {production_trim.frequency_hz(count) / 1e6:.4f}")
     print(f"code = {code}")
+    # the model and vco benches take their code from the table, so CI holds it to production
+    print(f"table_code = {expected}")
+    print(f"code_from_table = {code - expected}")
     print(f"f_trim_mhz = {frequency / 1e6:.4f}")
     print(f"f0_error_pct = {error_pct(frequency):.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    spice_run.print_cpu()
+    sys.exit(status)

@@ -41,7 +41,32 @@ def corner_code(text):
     return int(value)
 
 
-def run(workdir, root, header, netlist, vdd, process, code=None):
+# f0 and Kv alone: the bench's settings before the third harmonic needed tighter ones. They
+# hold f0 and Kv within about 1 % at a seventh of the cost (doc/vco_bench.md).
+LOOSE = (".option method=gear klu bypass=1", "100p")
+
+
+def with_settings(text, settings):
+    """text with its one .option line swapped for settings[0] and the step cap of its one .tran
+    line (tstep tstop tstart tmax) for settings[1]."""
+    option, step_cap = settings
+    lines = text.splitlines()
+    for prefix in (".option", ".tran"):
+        found = [index for index, line in enumerate(lines) if line.strip().lower().startswith(prefix)]
+        if len(found) != 1:
+            raise SpiceError(f"the vco deck has {len(found)} {prefix} lines, not one")
+        if prefix == ".option":
+            lines[found[0]] = option
+            continue
+        words = lines[found[0]].split()
+        if len(words) != 5:
+            raise SpiceError(f"the vco deck's .tran line has no step cap: {lines[found[0]].strip()}")
+        lines[found[0]] = " ".join(words[:4] + [step_cap])
+    return "\n".join(lines) + "\n"
+
+
+def run(workdir, root, header, netlist, vdd, process, code=None, settings=None):
+    """VCO figures at code (or the process's code). settings (option, tran) replaces the deck's."""
     if code is None:
         code = process_code(process)
 
@@ -50,7 +75,18 @@ def run(workdir, root, header, netlist, vdd, process, code=None):
     if os.path.exists(table):
         os.remove(table)
 
-    spice_run.simulate(DECK, "vco", workdir, root, header, netlist, {"code": code})
+    if settings is None:
+        spice_run.simulate(DECK, "vco", workdir, root, header, netlist, {"code": code})
+    else:
+        try:
+            with open(os.path.join(root, DECK)) as handle:
+                deck = handle.read()
+            with open(netlist) as handle:
+                supplied = spice_run.subcircuits(handle.read())
+        except OSError as missing:
+            raise SpiceError(f"cannot read the vco deck or the netlist: {missing}")
+        text = spice_run.expand(deck, root, header, netlist, {"code": code}, supplied)
+        spice_run.run_text(with_settings(text, settings), "vco", workdir)
     results = vco_post.measure(workdir, vdd)
     if results["trim_code"] != code:
         raise SpiceError(f"the trim pins read code {results['trim_code']:.0f}, not {code}")
@@ -77,4 +113,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    spice_run.print_cpu()
+    sys.exit(status)

@@ -30,14 +30,17 @@ vt2 t2 0 {vdd*bit2}
 vt3 t3 0 {vdd*bit3}
 vt4 t4 0 {vdd*bit4}
 
-* input drive u = VIN_P - VCM = VCM - VIN_N, 120 ns a level
-* start at zero while the bias starts, the sweep in alternating signs, back to zero for f0, a
-* 50 mV step for the V-to-F delay, then 450 mV to steer the pairs fully for the saturated
-* frequency
-vu u 0 pwl(0n 0 350n 0 350.2n -30m 470n -30m 470.2n 30m 590n 30m 590.2n -60m 710n -60m 710.2n 60m 830n
-+ 60m 830.2n -90m 950n -90m 950.2n 90m 1070n 90m 1070.2n -120m 1190n -120m 1190.2n 120m 1310n
-+ 120m 1310.2n -170m 1430n -170m 1430.2n 170m 1550n 170m 1550.2n -250m 1670n -250m 1670.2n
-+ 250m 1790n 250m 1790.2n 0 1910n 0 1910.1n 50m 1990n 50m 1990.2n 450m 2110n 450m)
+* input drive u = VIN_P - VCM = VCM - VIN_N
+* zero for 300 ns while the bias starts, the sweep in alternating signs at 80 ns a level, back
+* to zero for 120 ns for f0, a 50 mV step for the V-to-F delay, then 450 mV to steer the pairs
+* fully for the saturated frequency
+* The zero level before the step stays at 120 ns, because the step's delay is read from where
+* PB and NB stand at its end. Sweep levels of 80 ns give the third harmonic, f0, Kv and the
+* saturated frequency of 120 ns levels (doc/vco_bench.md).
+vu u 0 pwl(0n 0 300n 0 300.2n -30m 380n -30m 380.2n 30m 460n 30m 460.2n -60m 540n -60m 540.2n
++ 60m 620n 60m 620.2n -90m 700n -90m 700.2n 90m 780n 90m 780.2n -120m 860n -120m 860.2n 120m
++ 940n 120m 940.2n -170m 1020n -170m 1020.2n 170m 1100n 170m 1100.2n -250m 1180n -250m 1180.2n
++ 250m 1260n 250m 1260.2n 0 1380n 0 1380.1n 50m 1460n 50m 1460.2n 450m 1540n 450m)
 edp dp vcm u 0 1
 edn dn vcm u 0 -1
 * pi-network resistance at the VCO inputs
@@ -87,22 +90,23 @@ xln13 vdd 0 pn13 phase_load
 xln14 vdd 0 pn14 phase_load
 
 * saved nodes
-* five phases three stages apart give ten edges a period
-.save v(u) v(vp) v(xvcop.pb) v(xvcop.nb) v(pp0) v(pp3) v(pp6) v(pp9) v(pp12) v(pn0) v(pn3) v(pn6) v(pn9) v(pn12) i(vddp) v(t0) v(t1) v(t2) v(t3) v(t4)
+* five phases three stages apart give ten edges a period, and phase 1 places the odd edge
+.save v(u) v(vp) v(xvcop.pb) v(xvcop.nb) v(pp0) v(pp1) v(pp3) v(pp6) v(pp9) v(pp12) v(pn0) v(pn3) v(pn6) v(pn9) v(pn12) i(vddp) v(t0) v(t1) v(t2) v(t3) v(t4)
 
 * control
 * The third harmonic is a 0.5 % bend in f_P - f_N, and with the default reltol and a 100 ps
 * step it moved by up to 3.5 dB against tighter runs, so both are tightened here. f0, Kv, reach
 * and the saturated frequency hardly move (doc/vco_bench.md).
 .option method=gear klu bypass=1 reltol=1e-5
-.tran 50p 2110n 0 10p
+.tran 50p 1540n 0 10p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata vco.dat v(u) v(vp) v(xvcop.pb) v(xvcop.nb) v(pp0) v(pp3) v(pp6) v(pp9) v(pp12) v(pn0) v(pn3) v(pn6) v(pn9) v(pn12) i(vddp) v(t0) v(t1) v(t2) v(t3) v(t4)
+wrdata vco.dat v(u) v(vp) v(xvcop.pb) v(xvcop.nb) v(pp0) v(pp1) v(pp3) v(pp6) v(pp9) v(pp12) v(pn0) v(pn3) v(pn6) v(pn9) v(pn12) i(vddp) v(t0) v(t1) v(t2) v(t3) v(t4)
 rusage elapsed
+shell python3 $ROOT/scripts/bench_cpu.py --ngspice
 .endc
 .end

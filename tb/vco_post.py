@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from loop_post import MeasureError, column, environment_number, read_table  # noqa: E402
+from loop_post import crossings as one_way_crossings  # noqa: E402
 
 EDGES_PER_CLOCK_PER_MHZ = 0.3    # ring edges in one 10 ns clock per MHz
 COUNT_LIMIT = 15                 # edges a clock before the count wraps
@@ -16,6 +17,8 @@ LEVEL_TOLERANCE = 1e-3           # drive points within 1 mV are one level
 SATURATION_DRIVE = 0.4           # a level at or above this steers the pairs fully
 PHASES = ("0", "3", "6", "9", "12")  # saved phases, three stages apart
 EDGES_PER_PERIOD = 2 * len(PHASES)
+STAGES = 15
+PAIR_TOLERANCE = 0.5             # an edge pair within 50 % of two edges of the period
 
 
 def crossings(time, value, level):
@@ -233,6 +236,52 @@ def trim_code(table, vdd):
     return sum(1 << bit for bit in range(5) if column(table, f"v(t{bit})")[-1] > vdd / 2)
 
 
+def following(starts, edges):
+    """For each start, the delay to the first edge after it; starts with none are dropped."""
+    index = np.searchsorted(edges, starts, side="right")
+    keep = index < len(edges)
+    return edges[index[keep]] - starts[keep]
+
+
+def odd_edge_fraction(table, vdd):
+    """Where the odd edge of an edge pair of VCO P falls at zero input, as a fraction of the pair.
+
+    An even edge is a falling phase output (its ring node rises on the PMOS-starved current),
+    and the odd edge is the next stage's rising phase output. The pair is measured on phases 0
+    and 1 over the last zero-input level: PH0 falling to PH1 rising is the even-to-odd
+    interval, PH0 rising to PH1 falling the odd-to-even one. Their sum must be two edges of
+    the ring's period, which a wrong phase order or polarity breaks.
+    """
+    time = column(table, "time")
+    stretches = levels(time, column(table, "v(u)"))[1:]
+    zero = [(start, end) for start, end, value in stretches if abs(value) < LEVEL_TOLERANCE]
+    if not zero:
+        raise MeasureError("no zero-input level")
+    start, end = zero[-1]
+    span = (time >= start + SETTLE) & (time <= end)
+    time = time[span]
+    first = column(table, "v(pp0)")[span]
+    second = column(table, "v(pp1)")[span]
+    level = vdd / 2
+
+    second_rises = one_way_crossings(time, second, level, True)
+    second_falls = one_way_crossings(time, second, level, False)
+    to_odd = following(one_way_crossings(time, first, level, False), second_rises)
+    to_even = following(one_way_crossings(time, first, level, True), second_falls)
+    if len(to_odd) == 0 or len(to_even) == 0:
+        raise MeasureError("no edge pair at zero input")
+    odd, even = to_odd.mean(), to_even.mean()
+
+    ring = frequency(ring_edges(table, "pp", level), start + SETTLE, end)
+    if ring <= 0:
+        raise MeasureError("VCO P is stopped at zero input")
+    pair = 1 / (STAGES * ring)
+    if abs(odd + even - pair) > PAIR_TOLERANCE * pair:
+        raise MeasureError(f"an edge pair of {(odd + even) * 1e9:.3f} ns against {pair * 1e9:.3f} ns "
+                           "from the period: phases out of order")
+    return odd / (odd + even)
+
+
 def figures(table, vdd):
     points = sweep(table, vdd)
     f0_p, f0_n = at_drive(points, 0.0)
@@ -263,6 +312,7 @@ def figures(table, vdd):
         "delay_ns": delay * 1e9,
         "ivco_ua": current * 1e6,
         "pole_mhz": 1e3 / (2 * np.pi * delay * 1e9),
+        "odd_edge_fraction": odd_edge_fraction(table, vdd),
     }
 
 

@@ -231,3 +231,100 @@ def test_nominal_short_tone_and_substep(design):
              for substeps in (loop.SUBSTEPS, 2 * loop.SUBSTEPS)]
     sndr = [spectrum.sndr(r.code[0, figures.SETTLE:], tone_bin, CLOCK_HZ)[2] for r in quiet]
     assert abs(sndr[0] - sndr[1]) < 0.5
+
+
+# edge spacing, VCO mismatch and gain margin
+
+def test_even_spacing_places_edges_as_floor():
+    theta = np.array([0.0, 0.4, 0.99, 1.0, 1.6, 2.0, 2.99, 29.5])
+    assert list(loop.last_edge(theta)) == list(np.floor(theta))
+
+
+def test_odd_edge_sits_at_its_fraction_of_the_pair():
+    # pairs of 2 edge units: edge 2k at 2k, edge 2k + 1 at 2k + 0.6 for a fraction of 0.3
+    theta = np.array([0.0, 0.59, 0.6, 1.99, 2.0, 2.59, 2.61])
+    assert list(loop.last_edge(theta, 0.3)) == [0, 0, 1, 1, 2, 2, 3]
+    # the mirror fraction moves the odd edge to the other end of the pair
+    assert list(loop.last_edge(theta, 0.7)) == [0, 0, 0, 1, 2, 2, 2]
+
+
+def test_uneven_edges_keep_the_mean_count():
+    theta = np.linspace(0, 300, 4001)
+    counts = np.diff(loop.last_edge(theta, 0.2))
+    assert counts.sum() == 300
+    assert set(np.unique(counts)) <= {0, 1}
+
+
+def test_vco_draws_follow_the_sigmas_and_the_switch(design):
+    spread = design.replace(vco_f0_sigma=0.03, vco_kv_sigma=0.01)
+    draws = np.array([loop.vco_draws(spread, loop.Lane(0, 0, seed)) for seed in range(1, 2001)])
+    assert np.std(draws[:, :, 0]) == pytest.approx(0.03, rel=0.06)
+    assert np.std(draws[:, :, 1]) == pytest.approx(0.01, rel=0.06)
+    assert not np.any(loop.vco_draws(spread, loop.Lane(0, 0, None)))
+    assert not np.any(loop.vco_draws(spread, loop.Lane(0, 0, 5, vco_mismatch=False)))
+    assert not np.any(loop.vco_draws(design, loop.Lane(0, 0, 5)))
+    # the RDAC draw of a seed is the same with or without VCO mismatch
+    assert np.array_equal(loop.unit_draws(spread, 5), loop.unit_draws(design, 5))
+
+
+def test_vco_offset_moves_the_lane_frequency(design):
+    spread = design.replace(vco_f0_sigma=0.05, vco_kv_sigma=0.05)
+    lane = loop.Lane(0, 0, 3)
+    model = loop.Loop(spread, [lane, loop.Lane(0, 0, 3, vco_mismatch=False)])
+    offsets = loop.vco_draws(spread, lane)
+    u = np.array([[0.0, 0.0], [0.0, 0.0]])
+    assert model.frequency(u)[0] == pytest.approx(25e6 * (1 + offsets[:, 0]), rel=1e-6)
+    assert model.frequency(u)[1] == pytest.approx([25e6, 25e6], rel=1e-6)
+    step = np.full((2, 2), 0.01)
+    slope = (model.frequency(step) - model.frequency(u)) / 0.01
+    assert slope[0] == pytest.approx(132e6 * (1 + offsets[:, 1]), rel=0.01)
+
+
+def test_gm_scale_of_a_lane_equals_a_scaled_gm(design):
+    lane = loop.Lane(0.0, 0.5, None, gm_scale=2.0)
+    scaled = loop.simulate(design, [lane], 300, noise=False).code
+    doubled = loop.simulate(design.replace(gm_s=2 * design.gm_s, gm3_a_per_v3=2 * design.gm3_a_per_v3),
+                            [loop.Lane(0.0, 0.5, None)], 300, noise=False).code
+    assert np.array_equal(scaled, doubled)
+
+
+@pytest.mark.parametrize("within, expected", [
+    ([True, True, False, True], 1.1),
+    ([True, True, True, True], 1.3),
+    ([False, True, True, True], 0.0),
+    ([True, False, True, False], 1.0),
+])
+def test_margin_stops_at_the_first_scale_out_of_range(within, expected):
+    assert figures.margin([1.0, 1.1, 1.2, 1.3], within) == expected
+
+
+def test_gm_margin_of_the_nominal_loop(design):
+    # the nominal loop keeps its counts within 3 to 12 up to 1.4 times its Gm and reaches 0 and
+    # 18 at twice it
+    result = figures.gm_margin_figures(design, points=2048, scales=[1.0, 1.4, 2.0, 3.0])
+    assert result["gm_margin"] == 1.4
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda d: d.update(vco_odd_fraction=1.2), "vco_odd_fraction: must lie between 0 and 1"),
+    (lambda d: d.update(vco_f0_sigma=-0.01), "vco_f0_sigma: must not be negative"),
+    (lambda d: d.update(vco_kv_sigma="3%"), "vco_kv_sigma: expected a finite number"),
+])
+def test_bad_vco_spread_parameters_fail_clearly(change, message):
+    data = nominal.nominal()
+    change(data)
+    with pytest.raises(params.ParameterError, match=message):
+        params.from_dict(data)
+
+
+def test_quiet_lanes_of_a_batch_match_a_quiet_run(design):
+    points = 8192
+    batch = figures.all_figures(design, points=points, seeds=range(1, 4), scales=[1.0, 1.4, 2.0])
+    alone = loop.simulate(design, figures.sqnr_lanes(design, points, range(1, 4)),
+                          figures.SETTLE + points, noise=False).code[:, figures.SETTLE:]
+    values = figures.sndr_of(alone, figures.high_bin(design, points), design)
+    assert batch["sqnr_worst_db"] == round(float(values.min()), 2)
+    assert batch["sqnr_worst_seed"] == 1 + int(np.argmin(values))
+    assert batch["gm_margin"] == 1.4
+    assert batch["lanes"] == 2 + 3 + 3 + 3
+    assert batch["sndr_mismatch_worst_db"] <= batch["sndr_mismatch_median_db"]

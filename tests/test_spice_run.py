@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import pytest
@@ -142,3 +143,11 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(spice_run.SpiceError):
         spice_run.environment()
+
+
+# CPU
+
+def test_cpu_counts_children():
+    before = spice_run.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert spice_run.cpu_seconds() > before

@@ -494,8 +494,9 @@ def test_production_code_out_of_range(monkeypatch, tmp_path, count, nearest):
 @pytest.fixture
 def bench_env(monkeypatch, tmp_path):
     for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"),
-                        ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.8")]:
+                        ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_PROCESS", "tt")]:
         monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
 
 
 def test_bench_clamped_final(bench_env, monkeypatch, capsys):
@@ -560,7 +561,42 @@ def test_bench_takes_the_clamped_ring_beyond_the_count_range(bench_env, monkeypa
     captured = capsys.readouterr()
     assert counted == []
     assert "f0_error_pct = 156.3200" in captured.out
+    assert "code_from_table = 17" in captured.out
     assert "beyond what a count can read" in captured.err
+
+
+@pytest.mark.parametrize("process, corner_code, found, difference", [
+    ("tt", None, 14, 0), ("tt", None, 15, 1), ("ss", None, 21, -2), ("ff", None, 7, 0),
+    ("tt", "12", 14, 2),
+])
+def test_bench_holds_the_table(bench_env, monkeypatch, capsys, process, corner_code, found, difference):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    if corner_code is not None:
+        monkeypatch.setenv("SIGNOFF_TRIM_CODE", corner_code)
+    monkeypatch.setattr(trim, "production_code", lambda *args: (found, 480))
+    monkeypatch.setattr(trim, "released_frequency", lambda *args: 25e6)
+    monkeypatch.setattr(trim, "simulate", lambda *args: 25e6)
+    assert trim.main() == 0
+    out = capsys.readouterr().out
+    assert f"table_code = {found - difference}\n" in out
+    assert f"code_from_table = {difference}\n" in out
+
+
+def test_bench_without_a_table_code_fails(bench_env, monkeypatch):
+    monkeypatch.setattr(trim, "production_code", lambda *args: pytest.fail("ran without a table code"))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    assert trim.main() == 2
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "33")
+    assert trim.main() == 2
+    monkeypatch.delenv("SIGNOFF_PROCESS")
+    assert trim.main() == 2
+
+
+@pytest.mark.parametrize("process, text, code", [("tt", None, 14), ("ss", None, 23), ("ff", None, 7),
+                                                 ("tt", "9", 9)])
+def test_table_code(process, text, code):
+    assert trim.table_code(process, text) == code
 
 
 def test_check_fold():

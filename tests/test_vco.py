@@ -164,3 +164,46 @@ def test_missing_process_fails(tmp_path):
     run = bench(tmp_path, "touch ran\n", process="")
     assert run.returncode != 0
     assert not (tmp_path / "ran").exists()
+
+
+# loose settings for f0 and Kv alone
+
+def tran_line(text):
+    return [line for line in text.splitlines() if line.startswith(".tran")][0].split()
+
+
+def test_with_settings_swaps_option_and_step_cap():
+    text = vco.with_settings(deck(), vco.LOOSE)
+    lines = text.splitlines()
+    assert vco.LOOSE[0] in lines
+    assert not any("reltol=1e-5" in line for line in lines)
+    assert len(lines) == len(deck().splitlines())
+    # the stop time stays the deck's own
+    assert tran_line(text) == tran_line(deck())[:4] + [vco.LOOSE[1]]
+
+
+@pytest.mark.parametrize("text", ["title\n.tran 1n 2n 0 1p\n.end\n", "title\n.option a\n.option b\n.tran 1n 2n 0 1p\n",
+                                  "title\n.option a\n.tran 1n 2n\n"])
+def test_with_settings_needs_one_of_each(text):
+    with pytest.raises(spice_run.SpiceError):
+        vco.with_settings(text, vco.LOOSE)
+
+
+def test_run_with_loose_settings(tmp_path, tables, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(f"#!/bin/sh\ncp {tables / 'code14.dat'} vco.dat\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    results = vco.run(str(tmp_path), ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8,
+                      "tt", settings=vco.LOOSE)
+    assert results["trim_code"] == 14
+    text = (tmp_path / "vco.sp").read_text()
+    assert tran_line(text)[4] == vco.LOOSE[1] and ".param code=14" in text.splitlines()
+
+
+def test_bench_prints_its_cpu(tmp_path, tables):
+    run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n")
+    assert len(spice_run.read_figures(run.stdout, ["cpu_s"])) == 1

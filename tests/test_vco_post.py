@@ -21,14 +21,19 @@ def linear(kv=140e6, f0=25e6):
     return lambda u: np.maximum(0.0, f0 + kv * u)
 
 
-def phase_columns(time, frequency, prefix):
-    """Ring phases of a 15-stage ring running at frequency(t); node k toggles at edge k + 15 j."""
-    edges = 30 * np.cumsum(frequency) * STEP
-    return {f"v({prefix}{k})": np.where(np.floor((edges - k) / 15) % 2 == 0, VDD, 0.0)
-            for k in (0, 3, 6, 9, 12)}
+def phase_columns(time, frequency, prefix, odd=0.5):
+    """Phases of a 15-stage ring running at frequency(t) with its odd edges at odd of a pair.
+
+    Edge n toggles stage n mod 15, and an even edge takes its phase low.
+    """
+    theta = 30 * np.cumsum(frequency) * STEP
+    pair = np.floor(theta / 2)
+    last = 2 * pair + (theta - 2 * pair >= 2 * odd)
+    return {f"v({prefix}{k})": np.where((k + np.floor((last - k) / 15)) % 2 == 1, VDD, 0.0)
+            for k in (0, 1, 2, 3, 6, 9, 12)}
 
 
-def synthetic(transfer=None, tau_pb=1e-9, tau_nb=0.5e-9, current=60e-6, code=22, transfer_n=None):
+def synthetic(transfer=None, tau_pb=1e-9, tau_nb=0.5e-9, current=60e-6, code=22, transfer_n=None, odd=0.5):
     """A bench table for two VCOs whose frequency follows transfer(VIN - VCM) at once.
 
     VCO N follows transfer_n where one is given. PB and NB follow each level with time
@@ -42,8 +47,8 @@ def synthetic(transfer=None, tau_pb=1e-9, tau_nb=0.5e-9, current=60e-6, code=22,
     drive = np.array([value for value, _ in SCHEDULE])[np.minimum(index, len(SCHEDULE) - 1)]
     starts = np.concatenate([[0.0], ends[:-1]])[np.minimum(index, len(SCHEDULE) - 1)]
     table = {"time": time, "v(u)": drive, "v(vp)": 0.9 + drive}
-    table.update(phase_columns(time, transfer(drive), "pp"))
-    table.update(phase_columns(time, transfer_n(-drive), "pn"))
+    table.update(phase_columns(time, transfer(drive), "pp", odd))
+    table.update(phase_columns(time, transfer_n(-drive), "pn", odd))
     previous = np.array([0.0] + [value for value, _ in SCHEDULE[:-1]])[np.minimum(index, len(SCHEDULE) - 1)]
     for name, tau, gain in (("v(xvcop.pb)", tau_pb, -0.5), ("v(xvcop.nb)", tau_nb, 0.5)):
         settled = 1 - np.exp(-(time - starts) / tau)
@@ -68,6 +73,7 @@ def test_linear_vco_gives_kv_f0_and_no_third_harmonic(straight):
     assert straight["fsat_mhz"] == pytest.approx(25 + 140 * 0.45, rel=2e-3)
     assert straight["ivco_ua"] == pytest.approx(60.0, rel=1e-6)
     assert straight["trim_code"] == 22
+    assert straight["odd_edge_fraction"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_cubic_vco_gives_its_third_harmonic():
@@ -146,6 +152,48 @@ def test_delay_is_the_slower_node_in_either_order(taus):
     figures = vco_post.figures(synthetic(tau_pb=taus[0], tau_nb=taus[1]), VDD)
     assert figures["delay_ns"] == pytest.approx(1.0, abs=0.03)
     assert figures["pole_mhz"] == pytest.approx(159.2, rel=0.04)
+
+
+@pytest.mark.parametrize("odd", [0.29, 0.7])
+def test_odd_edge_reads_its_place_in_the_pair(odd):
+    figures = vco_post.figures(synthetic(odd=odd), VDD)
+    assert figures["odd_edge_fraction"] == pytest.approx(odd, abs=0.01)
+    assert figures["f0_p_mhz"] == pytest.approx(25.0, rel=2e-3)
+
+
+def test_inverted_phases_read_the_other_side_of_the_pair():
+    table = synthetic(odd=0.29)
+    for k in (0, 1, 3, 6, 9, 12):
+        table[f"v(pp{k})"] = VDD - table[f"v(pp{k})"]
+    assert vco_post.odd_edge_fraction(table, VDD) == pytest.approx(0.71, abs=0.01)
+
+
+def test_phases_in_the_wrong_order_fail():
+    table = synthetic(odd=0.29)
+    table["v(pp0)"], table["v(pp1)"] = table["v(pp1)"], table["v(pp0)"]
+    with pytest.raises(vco_post.MeasureError, match="out of order"):
+        vco_post.odd_edge_fraction(table, VDD)
+
+
+def test_phase_two_stages_on_fails():
+    table = synthetic(odd=0.29)
+    table["v(pp1)"] = table["v(pp2)"]
+    with pytest.raises(vco_post.MeasureError, match="out of order"):
+        vco_post.odd_edge_fraction(table, VDD)
+
+
+def test_odd_edge_needs_its_second_phase():
+    table = synthetic(odd=0.29)
+    del table["v(pp1)"]
+    with pytest.raises(vco_post.MeasureError, match="pp1"):
+        vco_post.odd_edge_fraction(table, VDD)
+
+
+def test_odd_edge_needs_edges_at_zero_input():
+    table = synthetic(odd=0.29)
+    table["v(pp1)"] = np.zeros_like(table["time"])
+    with pytest.raises(vco_post.MeasureError):
+        vco_post.odd_edge_fraction(table, VDD)
 
 
 def test_missing_saturation_level_fails():

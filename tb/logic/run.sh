@@ -19,4 +19,7 @@ for bench in sequencer_tb:failures sequencer_reset_tb:unknown_outputs; do
     status=1
   fi
 done
+
+# CPU of this shell and the runs it waited for, for the CI cost table (scripts/bench_cpu.py)
+awk '{printf "cpu_s = %.1f\n", ($14 + $15 + $16 + $17) / 100}' /proc/$$/stat
 exit $status

@@ -195,3 +195,13 @@ went in. Blocks are in the order of the signal path.
   5.28 mV from VCM against the plan's 5 mV. Larger sense pairs or a larger mirror did not help;
   the CMFB's poly degeneration resistors set it, and at twice their area the worst sample reads
   3.74 mV (doc/attempts/cm_error_mismatch.md).
+- **A trim code changed partway through one loop run.** To save the trim bench's second loop
+  run, the trim pins were moved with `alter` at 1.44 us in the same transient and 32 more
+  clocks were counted after ten clocks of settling. The code matched at every corner, but the
+  released count read +0.4, -1.3 and +2.9 % off the two-run figure at tt, ss_cold and ff_hot,
+  because the step on the trim pins moves the VP and VN common mode, which recovers through the
+  RB pole (about 370 ns). Settling it would cost as much as the second run, so the bench keeps
+  two runs (doc/trim_timing.md).
+- **Time-outs set on a fast day.** The vco bench's 10 minutes and the model bench's 60 ran out
+  on a day when a loop run took 44 minutes with eleven jobs on eight cores, so the whole
+  landing failed. Every bench's minutes is now three times its longest time measured under load.

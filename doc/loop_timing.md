@@ -134,3 +134,48 @@ The clean-clone run of commit 20f2b0c (third-cut VCO) took 23 min 19 s on the sa
 a day when a single loop run took 7.7 minutes: the spec group took 22.6 minutes, the loop runs
 8.2 to 9.1 minutes each side by side and the three overload runs 6.3 to 7.6 minutes. The other
 benches ran beside them.
+
+## Settings on the ring's bend
+
+The settings above were checked on f0 and the code mean only. A spectrum also needs each ring to
+follow its own curve as the input swings, and that is checked here on the 4.6 us tone slice of
+the spectrum gap study (tt, code 16, vin 0, a -3 dBFS tone at 292.97 kHz, 351 clocks after
+READY). The deck is the one that `signoff sim tb/spectrum/spectrum.toml loop --corner tt --at
+vin=0 --at tone=0.70795 --at ftone=292968.75 --at tstop=4.6u --samples 0 -j 1 --out
+build/bend/slice_deck` writes (tb/loop.sp with VP, VN and VCM saved). Each setting is a copy of
+its run.sp in build/bend/slice/NAME/ with only the .option and .tran lines edited, run there with
+`ngspice -b run.sp` on one thread.
+
+`python3 scripts/ring_stray.py build/bend/slice/NAME/loop.dat build/bend/vco_run/vco.dat` gives
+the figure. It predicts each ring's count in each clock from the vco bench's curve (tb/vco.sp at
+tt and code 16, the deck of `signoff sim signoff/norsigma.toml vco --corner tt --at
+trim_code=16 --samples 0 -j 1 --out build/bend/vco_tt16`, run to its end in build/bend/vco_run
+because the bench's 10-minute limit ran out under load) and the ring's input (VP - VCM or
+VN - VCM) through one pole of the bench's V-to-F delay (2.54 ns), as the model does. The count
+read at a clock covers the ring edges between the two clocks before it. The straying is the peak
+to peak of the count minus the prediction, summed over the clocks after READY, with its mean per
+clock taken out (a steady offset of f0 does not bend the spectrum, so it is printed apart). A
+ring that follows its curve exactly stays within about 2 edges.
+
+| Settings | Straying P (edges) | Straying N (edges) | Timepoints | Iterations | CPU (s) | Load |
+| --- | --- | --- | --- | --- | --- | --- |
+| loop deck: trap, reltol 1.5e-3, 1 ns step | not ended | not ended | | | over 4,059 at 07:31 | 5 to 14, mean 10 |
+| trap, reltol 5e-4, 1 ns step | not ended | not ended | | | over 6,228 at 07:31 | 5 to 14, mean 10 |
+| gear, reltol 1e-3, 1 ns step | not ended | not ended | | | over 6,228 at 07:31 | 5 to 14, mean 10 |
+| reference: gear, reltol 1e-4, 50 ps step (spectrum gap study, other analysis) | 3.4 to 3.7 | 3.4 to 3.7 | | | | |
+
+The load is the host's one-minute load average over the runs, on 8 cores, beside the other
+workers' jobs. None of the three slices had ended at 07:31, after 85 to 145 minutes of wall
+time at 60 to 80 % of a core, so their rows are still open. When one ends, its straying is
+written to build/bend/slice/NAME/stray.txt and its counts to the end of its run.log (ngspice's
+`rusage totiter traniter tranpoints`; the deck's `elapsed`, `tranaccept` and `tranrej` are not
+rusage keywords and print nothing, and `rusage all` is used in later copies). The reference
+run was started with the others and stopped after 12 minutes, because at three times the loop
+deck's cost under that load it could not end in time, so its row is the figure of the spectrum
+gap study. The reltol of the spectrum run
+is set by the loop deck's `looptol` parameter and its step cap by `loopstep` (1.5e-3 and 1 ns
+unless set), so the CI rows keep their settings and `make spectrum` passes `--at looptol=5e-4`.
+A `[spice] options` line of a configuration does not serve here: signoff writes it into the
+header, before the deck's own .option line, and ngspice keeps the last value of each option (a
+two-line test deck read reltol from the later line), so it can add an option but cannot
+override one that the deck sets.

@@ -23,6 +23,13 @@ at the 331 kHz tone (tests/test_model.py repeats the check on a short record).
 - Each ring samples its phase on the rising clock edge. The stages that toggled since the last
   edge are the DP bits, so the units used rotate around the ring, and the bits reach the RDAC
   and CDAC on the falling edge.
+- The ring's edges come in pairs, because its rising and falling stages are starved by
+  different currents. The phase is counted in edges of even spacing, and the odd edge of each
+  pair falls at the fraction of the pair that the vco bench measures (vco_odd_fraction), so the
+  phase quantizer is as uneven as the ring's.
+- Each mismatch seed draws its own RDAC units and, from a second stream of the same seed, a
+  relative offset of each VCO's f0 and Kv (the whole curve scales about f0) from the spread that
+  `make mismatch` measures.
 - Clock jitter moves the sampling instant and each DAC update. Thermal noise enters at the
   input as band-limited white noise of the .noise density, and each ring gets a phase random
   walk from its phase-noise estimate.
@@ -47,6 +54,16 @@ The frontend is simulated as its extracted netlist. Its OP and ON nodes are labe
 layout, so the bench adds them to the subcircuit's pins in a copy of the netlist. The VCO inputs
 are left off the deck that runs the DC sweep, because a ring has no stable operating point and
 ngspice then spends about a minute on a transient one for every point.
+
+## One run of every lane
+
+All figures come from one run of 243 lanes: the two tones of the SNDR row, the 100 seeds of the
+SQNR row (RDAC mismatch only, noise off), the same 100 seeds with RDAC and VCO mismatch and every
+noise source on, and the -3 dBFS tone with Gm scaled from 1 to 3 in steps of 0.05. A lane can be
+kept quiet in a noisy run, and the quiet lanes give exactly what a quiet run of their own gives
+(tests/test_model.py). The time goes into the clock loop, not the lanes, so the batch costs
+437 s of CPU on the nominal parameters against 388 s for the two tone and 100 seed lanes alone
+(`python3 -m model tests/cases/model_params_nominal.json`, on a loaded host).
 
 ## The two tones
 
@@ -83,9 +100,16 @@ loop at ff_hot and +0.5 FS read 0.78 % FS with counts 6 to 12 (`signoff sim
 signoff/norsigma.toml overload --corner ss_cold` and `loop --corner ff_hot --at vin=0.5`). The
 figures of record are those of the CI run in the README.
 
+## Gain margin
+
+The loop keeps its counts inside 1 to 14 only up to some loop gain. The model bench prints
+gm_margin, the largest scale of Gm (with its cubic term) at which the SNDR run's tone keeps
+every count of either VCO within 1 to 14 over 65536 clocks, every smaller scale on the grid
+doing so too. The nominal parameters give 1.6.
+
 ## Limits of the model
 
-The CDAC units have no mismatch, both VCOs share one V-to-F delay, the phase noise is held at
-its f0 value, and the thermal noise is white over the band (its flicker share is folded into the
-density). The model starts from rest with eight units high on each side and drops 1,024 clocks
+The CDAC units have no mismatch, both VCOs share one V-to-F delay and one edge spacing, the
+phase noise is held at its f0 value, and the thermal noise is white over the band (its flicker
+share is folded into the density). The model starts from rest with eight units high on each side and drops 1,024 clocks
 before every spectrum.

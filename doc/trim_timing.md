@@ -4,7 +4,10 @@ Production trims each die once, at 1.8 V and 27 C with zero input. It powers the
 mid code 16, lets the sequencer release the clamp as usual, and reads sum(DP) + sum(DN) over the
 32 clocks after READY. `scripts/production_trim.py` turns that count into the code, and the trim
 bench (`tb/trim.py`, row vco_trim) does the same on the loop deck before it measures the
-free-running frequency at the code it got.
+free-running frequency at the code it got. The model and vco benches take the same code from the
+table CODES in tb/vco.py (14 at tt, 23 at ss, 7 at ff) without a count of their own, so the trim
+bench prints the difference between its code and the table's as code_from_table, and the row
+trim_code_table holds it at 0 at every corner.
 
 ## Count to code
 
@@ -68,6 +71,36 @@ finds 64.08 MHz there (f0_error_pct 156.3, 10 min 28 s).
 The old search needed two to four clamped runs of about 10 s each, so a corner took 23 to 34 s.
 A corner now costs about as much as two runs of the loop bench. The search (`search_code`)
 stays in tb/trim.py for scripts/vco_drift.py.
+
+## One loop run in place of two
+
+We tried to take both counts from one loop run. The run starts at code 16 and halts at 1440 ns,
+once the 32 clocks after READY are counted. The count gives the code, the five trim sources are
+moved to it with `alter` while the run is halted, and the run resumes for 10 clocks of settling
+and 32 counted clocks, to 1900 ns. ngspice ran in pipe mode, driven from Python (`stop when time
+> 1440n`, `run`, a table at the halt, `alter`, `resume`), and this works under signoff's start-up
+file with the sequencer in d_cosim. The runs were `signoff sim signoff/norsigma.toml trim
+--corner C --samples 0 -j 1` with that version of tb/trim.py, which was not kept (extracted
+frontend, schematic for the other cells). The two-run figure is the second loop run of the bench as it stands (`trim.loop_count` at
+the code found, on the header that signoff wrote for the one-run run).
+
+| Corner | Count at code 16 | Code | One run: released count (MHz) | Two runs: released count (MHz) | Difference |
+| --- | --- | --- | --- | --- | --- |
+| tt | 499 | 14 | 478 (24.896) | 476 (24.792) | +0.4 % |
+| ss_cold | 408 | 23 | 468 (24.375) | 474 (24.688) | -1.3 % |
+| ff_hot | 612 | 7 | 490 (25.521) | 476 (24.792) | +2.9 % |
+
+The code agrees at every corner, since the first 1440 ns are the same deck. The released count
+does not. With the step on the trim pins the common mode of VP and VN moves (at ss_cold from 900
+to 895 mV) and comes back with a time constant of about 370 ns, read from its 40 ns means between
+1460 and 1900 ns, which is about the pi network's RB pole. The step most likely couples charge
+into VP and VN through the VCO's V-to-I pair, whose current it changes. So 10 clocks of settling
+leave the count off by more than one edge of each ring. The counts of single clocks settle within a few clocks of the step, which
+hides the slow part. At that time constant the error would fall below one count only after about
+1.1 us of settling at ff_hot, the largest step (16 to 7), and a run to about 2.9 us costs as much
+as the two runs of 1.44 us. The bench therefore keeps its two runs. The second run alone took
+1,211 s of CPU at tt, 1,123 s at ss_cold and 1,229 s at ff_hot, and the one-run bench 1,557 s at ss_cold and
+1,806 s at ff_hot (whole command, eleven or twelve jobs on the eight cores).
 
 ## Clamped deck
 
@@ -189,3 +222,37 @@ at code 0 after two codes.
 | ff_hot | 51.974 | 107.90 | 120.8 | 51.914 | 107.66 | 24.0 |
 
 The six trim runs of CI took 1,011 s with the binary search and 158 s with the code search.
+
+## Bench time-outs
+
+Every bench's `minutes` in signoff/norsigma.toml is at least three times the longest wall time
+measured for it on a loaded machine. On a slow day a loop run took 26 minutes with eight runs
+side by side (doc/loop_timing.md). The runs below, `signoff sim signoff/norsigma.toml BENCH
+--corner tt --samples 0 -j 1` started side by side with eleven or twelve single-thread jobs on
+the eight cores, took longer still.
+
+| Bench | Wall time measured | minutes |
+| --- | --- | --- |
+| loop, overload | 44 min 28 s (tt, +0.5 FS) | 135 |
+| trim | 36 min 26 s for the count run, 21 min 34 s of the second run before the 60-minute time-out stopped it | 240 |
+| model | production count 37 min 42 s, block decks 1 min 13 s, vco deck still running after 21 min at the time-out | 150 |
+| agree | loop run 45 min 5 s, block decks 50 s, vco deck still running after 14 min at the time-out | 170 |
+| vco | still running at its 10-minute time-out | 90 |
+
+The model bench no longer runs the production count, and the agree bench runs its vco deck at
+the settings for f0 and Kv (176 s at tt beside the same jobs), so both now take well under a
+third of their `minutes`. The powerdown, quantizer, startup, cmfb and noise benches take from a
+seventh to three fifths of a loop run on the slow day's figures, and get 80, 40, 30, 30 and 30
+minutes.
+
+signoff gives each fault run 60 minutes. A fault's run gets 8 / 4 = 2 cores, so its three
+corners run in two rounds. On the slow day the model bench took about 2.2 loop runs (57
+minutes), so a model fault needed about 115 minutes and both timed out. Without the production
+count the model bench costs about 1.3 loop runs under load (1,859 s of CPU and 35 minutes in
+`signoff sim signoff/norsigma.toml model --corner tt --samples 0 -j 1`, SNDR 70.3 dB): the tight
+vco deck about 0.95 (1,407 s against 1,485 s for a loop run, doc/vco_bench.md), the Python model
+about 0.26 (389 s of user time in a run of the model alone on this machine) and the block decks
+about 0.05. A model fault then takes about 2 x 1.3 x 26 = 68 minutes on such a day, still over
+the limit. It fits only once the vco deck or the Python model is cheaper: at half the vco deck's
+cost the fault takes about 45 minutes. The trim fault stops after the count run at every corner,
+because its ring runs beyond what a count can read, so it takes about 2 x 0.8 x 26 = 42 minutes.

@@ -50,3 +50,28 @@ with the 27 C codes 14, 23 and 7:
 | f0 (MHz) | 24.79 | 22.22 | 24.00 | |
 | V-to-F delay (ns) | 3.19 | 2.35 | 3.56 | |
 | VCO current (uA) | 62.9 | 47.6 | 108.7 | |
+
+## Settings for f0 and Kv alone
+
+The agreement bench (`tb/agree.py`) needs only the rings' f0 and Kv, because it compares the
+model's DC code with the transistor loop's at +0.5 FS. It runs the vco deck with the deck's
+`.option` and `.tran` lines swapped for the bench's earlier settings (`vco.LOOSE` in tb/vco.py:
+gear, default reltol, a 100 ps cap). In the table above those settings hold f0, Kv, reach and the
+saturated frequency within about 1 % of the tight ones at ff_hot (f0 20.62 against 20.54 MHz,
+Kv 118.7 against 119.7 MHz/V), and a run takes about 36 s against 265 s alone. On the present
+cell, `vco.run` with these settings at tt and code 16 (header and netlist of a `signoff sim
+signoff/norsigma.toml trim --corner tt` run) gave f0 26.02 MHz, Kv 131.9 MHz/V and a delay of
+2.50 ns in 163 s of CPU beside eleven other jobs, against 26.06 MHz, 133.0 MHz/V and 2.54 ns at
+the tight settings in 1,407 s (third harmonic -49.2 against -52.9 dB). f0 moves by 0.2 % and Kv
+by 0.8 %. The vco and model benches keep the tight
+settings, because the third harmonic and the model's SNDR depend on the rings' bend.
+
+Under load the tight deck costs far more than a seventh of a loop run. On the morning of the CPU
+study, with eleven or twelve single-thread jobs on the eight cores, `signoff sim
+signoff/norsigma.toml vco --corner tt --samples 0 -j 1` ran past its 10-minute time-out, and the
+tight vco run inside the model bench at tt had used at least 779 s of CPU (`ps`, sampled every
+15 s) when the bench's 60-minute time-out stopped it, against 1,485 s for a whole loop run at tt
+(+0.5 FS) beside it. The tight run at code 16 above took 1,407 s, almost a whole loop run. The vco
+deck runs twelve times in CI (three vco runs and nine model runs, faults included), so cheaper
+settings that hold the third harmonic within 0.3 dB would save more than any other change to
+this deck. No such settings were tried on the present cell.
