@@ -104,11 +104,8 @@ def run_ngspice(deck, workdir):
     return run.returncode, run.stdout + run.stderr
 
 
-def simulate(deck_path, name, workdir, root, header, netlist, params=None):
-    """Expand the project's deck_path into workdir/name.sp, run it there and return its log.
-
-    The log is kept as workdir/name.log. A non-zero exit or an error line fails the run.
-    """
+def expanded(deck_path, root, header, netlist, params=None):
+    """Run copy of the project's deck_path, as expand() writes it."""
     try:
         with open(os.path.join(root, deck_path)) as handle:
             deck = handle.read()
@@ -119,7 +116,17 @@ def simulate(deck_path, name, workdir, root, header, netlist, params=None):
             supplied = subcircuits(handle.read())
     except OSError as missing:
         raise SpiceError(f"cannot read the netlist {netlist}: {missing}")
-    return run_text(expand(deck, root, header, netlist, params, supplied), name, workdir)
+    return expand(deck, root, header, netlist, params, supplied)
+
+
+def simulate(deck_path, name, workdir, root, header, netlist, params=None, edit=None):
+    """Expand the project's deck_path into workdir/name.sp, run it there and return its log.
+
+    edit, where given, rewrites the expanded text before the run. The log is kept as
+    workdir/name.log. A non-zero exit or an error line fails the run.
+    """
+    text = expanded(deck_path, root, header, netlist, params)
+    return run_text(edit(text) if edit else text, name, workdir)
 
 
 def run_text(text, name, workdir, failure=SpiceError, errors=r"^\s*Error"):

@@ -298,14 +298,7 @@ def run_loop(name, workdir, root, header, netlist, params):
     ngspice lowercases the sim_args path of d_cosim, so a project root with capitals loses the
     sequencer. The deck is pointed at a link in the run folder instead.
     """
-    try:
-        with open(os.path.join(root, LOOP_DECK)) as handle:
-            deck = handle.read()
-        with open(netlist) as handle:
-            supplied = spice_run.subcircuits(handle.read())
-    except OSError as missing:
-        raise TrimError(f"cannot read the loop deck or the netlist: {missing}")
-    text = spice_run.expand(deck, root, header, netlist, params, supplied)
+    text = spice_run.expanded(LOOP_DECK, root, header, netlist, params)
 
     sequencer = os.path.join(root, SEQUENCER)
     link = os.path.join(workdir, "sequencer.vvp")

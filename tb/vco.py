@@ -75,18 +75,8 @@ def run(workdir, root, header, netlist, vdd, process, code=None, settings=None):
     if os.path.exists(table):
         os.remove(table)
 
-    if settings is None:
-        spice_run.simulate(DECK, "vco", workdir, root, header, netlist, {"code": code})
-    else:
-        try:
-            with open(os.path.join(root, DECK)) as handle:
-                deck = handle.read()
-            with open(netlist) as handle:
-                supplied = spice_run.subcircuits(handle.read())
-        except OSError as missing:
-            raise SpiceError(f"cannot read the vco deck or the netlist: {missing}")
-        text = spice_run.expand(deck, root, header, netlist, {"code": code}, supplied)
-        spice_run.run_text(with_settings(text, settings), "vco", workdir)
+    edit = None if settings is None else (lambda text: with_settings(text, settings))
+    spice_run.simulate(DECK, "vco", workdir, root, header, netlist, {"code": code}, edit)
     results = vco_post.measure(workdir, vdd)
     if results["trim_code"] != code:
         raise SpiceError(f"the trim pins read code {results['trim_code']:.0f}, not {code}")

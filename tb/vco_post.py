@@ -217,15 +217,21 @@ def step_delay(table):
     return max(nodes) - pin
 
 
-def supply_current(table, points):
-    """Mean supply current of VCO P over the last zero-input level, in A."""
+def last_zero_level(table):
+    """(start, end) of the last zero-input level, and the mask of its samples after SETTLE."""
     time = column(table, "time")
     stretches = levels(time, column(table, "v(u)"))[1:]
     zero = [(start, end) for start, end, value in stretches if abs(value) < LEVEL_TOLERANCE]
     if not zero:
         raise MeasureError("no zero-input level")
     start, end = zero[-1]
-    span = (time >= start + SETTLE) & (time <= end)
+    return start, end, (time >= start + SETTLE) & (time <= end)
+
+
+def supply_current(table, points):
+    """Mean supply current of VCO P over the last zero-input level, in A."""
+    time = column(table, "time")
+    start, end, span = last_zero_level(table)
     # ngspice gives the current into the source's positive node
     current = -column(table, "i(vddp)")
     return np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
@@ -252,14 +258,8 @@ def odd_edge_fraction(table, vdd):
     interval, PH0 rising to PH1 falling the odd-to-even one. Their sum must be two edges of
     the ring's period, which a wrong phase order or polarity breaks.
     """
-    time = column(table, "time")
-    stretches = levels(time, column(table, "v(u)"))[1:]
-    zero = [(start, end) for start, end, value in stretches if abs(value) < LEVEL_TOLERANCE]
-    if not zero:
-        raise MeasureError("no zero-input level")
-    start, end = zero[-1]
-    span = (time >= start + SETTLE) & (time <= end)
-    time = time[span]
+    start, end, span = last_zero_level(table)
+    time = column(table, "time")[span]
     first = column(table, "v(pp0)")[span]
     second = column(table, "v(pp1)")[span]
     level = vdd / 2
