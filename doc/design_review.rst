@@ -290,3 +290,72 @@ the three locked corners in that order.
        and simulated in every bench of both configurations. A planted layout fault
        (pair_drain_swap) is caught by LVS.
      - signoff/frontend.toml; every bench of signoff/norsigma.toml
+
+Review of the model landing
+---------------------------
+
+The landing that brought the model, the agreement bench, the production trim, the flow and the
+datasheet was read as a design review reads it, with the CI run of commit 3f88a09 on a slow day.
+Figures name the run that made them. "Not met" rows stay in signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 38 27
+
+   * - Id
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The SNDR rows passed on a model 10.6 dB above the only transistor record (tt, code 16,
+       loop deck settings), mostly a third harmonic. Doubling the VCO bend in the model took
+       ff_hot from 69.1 to 62.2 dB, so the circuit at ff_hot may sit below 62 dB.
+     - Not fixed yet. scripts/ring_stray.py measures how far each ring's counts stray from its
+       curve in a loop run, with tests, and the loop deck takes its reltol and step cap as
+       parameters, so `make spectrum` runs tighter than the CI rows. The 4.6 us slices that
+       choose the setting and the ff_hot spectrum at code 7 were started and stopped before
+       they ended (doc/loop_timing.md, doc/spectrum_gap.md). No transistor record at converged
+       settings exists, so the model's SNDR stands only beside the 65.4 dB record.
+     - ``make spectrum CORNER=ff_hot CODE=7``; signoff/pending (spectrum_gap)
+   * - R2
+     - The model had no VCO mismatch, while the f0 of VCO P against VCO N spreads 12.4 %
+       sigma and one trim word serves both.
+     - The model draws each seed's f0 and Kv offsets of each VCO from the measured spread
+       (12.4 % and 3.8 % sigma of P against N), and the model bench prints the worst SNDR over
+       100 seeds with RDAC and VCO mismatch and every noise on, held at 62 dB by a row of our
+       own: 68.5 / 73.8 / 63.6 dB at tt / ss_cold / ff_hot in the CI run of 4a86e87. At ff_hot
+       that is 1.4 dB short of the 65 dB margin, set by the VCO offset along the rings' bend
+       (scripts/sndr_terms.py). One sizing attempt of the current-setting devices halved the spread (5.2 % sigma
+       over 15 samples) but ran 25 % fast at ff_hot and settled late, so the cell stays at the
+       third cut (doc/attempts/vco_mismatch.md).
+     - model bench (sndr_mismatch); signoff/pending (vco_mismatch)
+   * - R3
+     - The ring's edges come at unequal spacing, while the model counted edges at equal
+       spacing.
+     - The vco bench prints odd_edge_fraction, the odd edge's place within an edge pair at
+       zero input (tests with known spacings, inverted and swapped phases). The model places
+       the odd edge of every pair there (0.288 / 0.317 / 0.180), and the agree bench prints the
+       code deviation of the model beside the transistors': 0.87 against 0.87, 0.60 against
+       0.64 and 0.95 against 1.10 at tt / ss_cold / ff_hot in the CI run of 4a86e87, where the
+       landed model read 0.70, 0.53 and 0.75 (doc/vco_loop.md, doc/model.md).
+     - vco and model benches at every corner; agree bench (loop_code_std, model_code_std)
+   * - R4
+     - CI took 3 h 17 min on a slow day and ended SIGNOFF FAIL on time-outs: the vco bench
+       (10 minutes) at every corner, and both model faults past signoff's 60 minutes.
+     - The model bench takes the 27 C code from the table of tb/vco.py, and a row of our own
+       (trim_code_table) fails CI when the trim bench's production count gives another code,
+       which removes a loop run from every model run, faults included. The agree bench runs
+       the vco deck at the settings that hold f0 and Kv. The vco deck's sweep levels are 80 ns
+       in place of 120. trim_tail_double is aimed at vco_saturation, on the vco bench, which
+       sees the slip at a fraction of the trim bench's cost. The model's figures come from one
+       batched run of every lane. Every bench's minutes is three times its longest loaded time.
+       A trim code changed partway through one loop run was tried and dropped
+       (doc/failures.md). The measured cut is in doc/loop_timing.md.
+     - scripts/bench_cpu.py on the CI run; the CI time in the README
+   * - R5
+     - Doubling Gm used most of the loop's margin against its own gain: the counts reach 0
+       and 15 near 1.8 times the present Gm at ff_hot.
+     - The model bench prints gm_margin, the largest scale of Gm at which the SNDR run's tone
+       keeps every count within 1 to 14, at every corner: 1.80 / 2.55 / 1.55 in the CI run of
+       4a86e87. Margin for SNDR is to come from the VCO's linearity, not from more Gm.
+     - model bench (gm_margin) at every corner

@@ -20,72 +20,94 @@ settled.
 
 ## Results
 
-The figures below come from one whole `bash .ci/run` on a clean clone of commit c7dcf6f, which
-runs `signoff run` on signoff/norsigma.toml and signoff/frontend.toml. The frontend (Gm-C,
-followers and pi network) is drawn and simulated as its extracted netlist (capacitance only) in
-every bench. The other cells are schematic transistors with estimated wire loads for the routes
-between them. Loop runs use code 16 and the sequencer in Icarus. The trim and model benches
-take the code that the production count gives at 1.8 V and 27 C (14 at tt, 23 at ss, 7 at ff),
-and the VCO bench uses the same codes. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low). The datasheet
-(doc/datasheet.md) gives every figure with its run and the plots.
+Two clean-clone runs of `bash .ci/run` stand behind the table, and each row names its own. The
+model, agreement and model-parameter rows come from the run of commit 4a86e87 (the model with
+uneven ring edges and VCO mismatch, on the third-cut cells). The transistor rows come from the
+run of commit c7dcf6f, because no cell has changed since then; rows that the run of 4a86e87 had
+also finished when this was written are given from it. The frontend (Gm-C, followers and pi
+network) is drawn and simulated as its extracted netlist (capacitance only) in every bench. The
+other cells are schematic transistors with estimated wire loads for the routes between them.
+Loop runs use code 16 and the sequencer in Icarus. The model and vco benches run at the 27 C
+code of each process (14 at tt, 23 at ss, 7 at ff), which the trim bench finds with the
+production count and holds to that table (row trim_code_table). The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low).
+The datasheet (doc/datasheet.md) gives the figures of the c7dcf6f run with their plots.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-| --- | --- | --- | --- | --- | --- |
-| SNDR in 1 MHz, -3 dBFS, lower of 331 kHz and 50 kHz (dB, model) | 62 min (68 stretch) | 71.4 | 74.7 | 67.6 | model |
-| worst SQNR over 100 RDAC mismatch seeds (dB, model) | 62 min | 72.6 | 79.3 | 68.2 | model |
-| mean code at +0.5 FS, model against transistors (% FS) | 2 | 0.31 | 0.94 | 0.94 | agree |
-| code deviation over 64 clocks at +0.5 FS, transistors and model | | 0.93, 0.70 | 0.86, 0.53 | 1.10, 0.75 | agree |
-| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.63, 0.31, 0.47 | 0.47, 0, 0.47 | 0.31, 0, 0.47 | loop |
-| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0.16 to 0.63 | | | loop |
-| PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop |
-| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 12 | 2, 9 | 6, 12 | loop |
-| VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.69 | 1.50 | loop |
-| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.47 | 0.94 | 0.63 | overload |
-| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown |
-| VCO frequency error after the production trim, released loop, 1.8 V, 27 C (%) | 3 | 1.04 (code 14) | 1.25 (code 23) | 1.04 (code 7) | trim |
-| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -51.8 | -68.6 | -45.4 | vco |
-| VCO count difference before 15 edges a clock | 12 min | 14.5 | 14.2 | 14.9 | vco |
-| VCO saturated frequency (MHz) | 66 max | 62.4 | 53.4 | 58.4 | vco |
-| VCO Kv and V-to-F delay (MHz/V, ns) | | 132, 3.2 | 118, 2.4 | 110, 3.6 | vco |
-| CMFB phase margin, Tian probe (deg) | 60 min | 79.3 | 84.9 | 73.5 | cmfb |
-| Gm-C DC gain (dB) | 40 min | 52.2 | 51.4 | 50.6 | cmfb |
-| tail margin at 0.83 V input CM (mV) | 50 min | 101 | 116 | 51 | cmfb |
-| thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 76.6 | 77.2 | 75.9 | noise |
-| bias start-up, enable and supply ramp (ns) | 300 | 228 | 288 | 201 | startup |
-| quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer |
-| sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic |
-| routed sequencer: setup slack (slow), hold slack (fast), violations | 0, 0, 0 | 4.18 ns, 0.17 ns, 0 | | | flow |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Run |
+| --- | --- | --- | --- | --- | --- | --- |
+| SNDR in 1 MHz, -3 dBFS, lower of 331 kHz and 50 kHz (dB, model) | 62 min (68 stretch) | 70.3 | 74.7 | 66.3 | model | 4a86e87 |
+| worst SNDR over 100 seeds of RDAC and VCO mismatch, noise on (dB, model) | 62 min (own row) | 68.5 | 73.8 | 63.6 | model | 4a86e87 |
+| worst SQNR over 100 RDAC mismatch seeds (dB, model) | 62 min | 72.8 | 76.4 | 67.7 | model | 4a86e87 |
+| largest Gm scale with counts within 1 to 14 (model) | | 1.80 | 2.55 | 1.55 | model | 4a86e87 |
+| odd ring edge within an edge pair, zero input (vco deck) | | 0.288 | 0.317 | 0.180 | model | 4a86e87 |
+| mean code at +0.5 FS, model against transistors (% FS) | 2 | 0.31 | 0.94 | 0.63 | agree | 4a86e87 |
+| code deviation over 64 clocks at +0.5 FS, transistors and model | | 0.87, 0.87 | 0.64, 0.60 | 1.10, 0.95 | agree | 4a86e87 |
+| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.63, 0, 0.31 | 0.47, 0, 0.31 | 0, 0, 0.31 | loop | 4a86e87 |
+| mean-code error with mismatch, vin = 0, 3 of 4 samples ended (% FS) | 3 | 0 to 0.47 | | | loop | 4a86e87 |
+| PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop | 4a86e87 |
+| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 12 | 2, 9 | 6, 12 | loop | 4a86e87 |
+| VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.69 | 1.50 | loop | 4a86e87 |
+| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.47 | 0.94 | 0.63 | overload | c7dcf6f |
+| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown | c7dcf6f |
+| VCO frequency error after the production trim, released loop, 1.8 V, 27 C (%) | 3 | 0.83 (code 14) | 1.25 (code 23) | 0.83 (code 7) | trim | 4a86e87 |
+| production code less the table's code | 0 (own row) | 0 | 0 | 0 | trim | 4a86e87 |
+| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -51.8 | -68.6 | -45.4 | vco | c7dcf6f |
+| VCO count difference before 15 edges a clock | 12 min | 14.5 | 14.2 | 14.9 | vco | c7dcf6f |
+| VCO saturated frequency (MHz) | 66 max | 62.4 | 53.4 | 58.4 | vco | c7dcf6f |
+| VCO Kv and V-to-F delay (MHz/V, ns) | | 132, 3.2 | 118, 2.4 | 110, 3.6 | vco | c7dcf6f |
+| V-to-F delay with 80 ns sweep levels (ns) | | 2.71 | 2.35 | 2.91 | model | 4a86e87 |
+| CMFB phase margin, Tian probe (deg) | 60 min | 79.3 | 84.9 | 73.5 | cmfb | 4a86e87 |
+| Gm-C DC gain (dB) | 40 min | 52.2 | 51.4 | 50.6 | cmfb | 4a86e87 |
+| tail margin at 0.83 V input CM (mV) | 50 min | 101 | 116 | 51 | cmfb | 4a86e87 |
+| thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 76.6 | 77.2 | 75.9 | noise | 4a86e87 |
+| bias start-up, enable and supply ramp (ns) | 300 | 228 | 288 | 201 | startup | 4a86e87 |
+| quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer | c7dcf6f |
+| sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic | 4a86e87 |
+| routed sequencer: setup slack (slow), hold slack (fast), violations | 0, 0, 0 | 4.18 ns, 0.17 ns, 0 | | | flow | 4a86e87 |
+
+### Where the SNDR stands
 
 The model's figures come from the model bench, whose parameters are measured at each corner
 from block runs of the extracted frontend, the CDAC, the RDAC with the kit's mismatch, .noise
-and the VCO bench (doc/model.md). On one 1,024-clock record at tt the whole transistor loop reads
-65.4 dB in band against 76.0 dB for the model, mostly a third harmonic 9.6 dB higher
-(doc/spectrum.md). Most of that gap follows from a VCO bend about twice the vco bench's in the
-loop deck. Part of it is the loop deck's tolerance, because at tighter settings the rings follow
-the bench curve about twice as closely, and the rest is open (doc/spectrum_gap.md), so the
-model's SNDR stands only beside that record and the gap is listed. The VCO's third harmonic at ff_hot meets its row by 0.4 dB, less than the 0.8 dB that
-separates the two tightest simulator settings tried (doc/vco_bench.md).
+and the vco deck (doc/model.md). The model now places the odd ring edge of each pair where the
+vco deck measures it, and draws each seed's VCO f0 and Kv offsets from the 12.4 % and 3.8 %
+sigma that 30 mismatch samples give for VCO P against VCO N. Its VCO curves are still the bare
+ring's: the curve with the quantizer's flip-flops on the phases has only been run at loose
+settings (doc/vco_loop.md).
+
+At ff_hot the model falls below the 65 dB that the plan asks as margin. The SNDR row reads
+66.3 dB, and the worst of the 100 mismatch seeds 63.6 dB, 1.4 dB short of 65. The VCOs' bend
+sets it. On the ff_hot parameters of the 4a86e87 run, with the worst seed (48) and 16,384-point
+spectra (`python3 scripts/sndr_terms.py model_params.json --seed 48`, doc/model.md), the model reads
+64.2 dB as measured, 67.8 dB with the VCO mismatch off, and 75.2 dB with straight VCO curves;
+the Gm's cubic term, the noise and the uneven edges each move it by less than 0.5 dB. The VCO
+offset that one trim word cannot take out shifts each ring along its bend, so the bend and the
+mismatch together set the figure. tt reads 70.3 dB (worst seed 68.5) and ss_cold 74.7 dB.
+
+These figures stand only beside a transistor record. The only one is still the tt spectrum at
+the loop deck's settings, which reads 65.4 dB against 76.0 dB for the model on the same record
+(doc/spectrum.md). The loop deck's settings have not yet been checked on the ring's bend, and
+the ff_hot spectrum at tighter settings was started and stopped before it ended
+(doc/spectrum_gap.md), so the gap stays listed in `signoff/pending` (spectrum_gap).
 
 The frontend signs off on its own: `signoff run signoff/frontend.toml` gives SIGNOFF PASS with
 zero DRC errors (Magic and the PDK's KLayout deck), an LVS match and pex, 55,620 um2, and its
 planted layout fault caught. Its picture is doc/frontend_layout.png. The routed sequencer has
-43 cells in 631 um2 of standard cells (flow/run.sh, the run behind the flow bench). Of the planted faults of signoff/norsigma.toml,
-clamp_late (sequencer), trim_tail_double (VCO tail) and cdac_unit_tenfold (CDAC units at ten
-times their area, which takes the model's SNDR to 43.4 dB at tt and 61.5 dB at ss_cold) are
-caught. The fourth,
-cc_tenth (CC at a tenth of its area), is not, because in band the integrator reaches the VCO
-through RB; it stays listed as a miss.
+43 cells in 631 um2 of standard cells (flow/run.sh, the run behind the flow bench). Of the
+planted faults of signoff/norsigma.toml, clamp_late (sequencer), trim_tail_double (VCO tail,
+now judged by vco_saturation on the vco bench: 106.7 MHz at tt against 66) and
+cdac_unit_tenfold (CDAC units at ten times their area, which took the model's SNDR to 43.4 dB
+at tt in the c7dcf6f run) are caught. The fourth, cc_tenth (CC at a tenth of its area), is
+not, because in band the integrator reaches the VCO through RB; it stays listed as a miss.
 
 Open items are listed in `signoff/pending`, which CI prints. Records outside CI:
-doc/spectrum.md and doc/spectrum_gap.md, doc/model.md, doc/trim_release.md, doc/trim_curve.md,
-doc/loop_timing.md, doc/trim_timing.md, doc/vco_bench.md, doc/loop_extremes.md,
-doc/crossed_corners.md, doc/mismatch.md, doc/vco_drift.md and the design attempts in
-doc/attempts/, each naming the command that made it. doc/loop_extremes.md,
+doc/spectrum.md and doc/spectrum_gap.md, doc/model.md, doc/vco_loop.md, doc/trim_release.md,
+doc/trim_curve.md, doc/loop_timing.md, doc/trim_timing.md, doc/vco_bench.md,
+doc/loop_extremes.md, doc/crossed_corners.md, doc/mismatch.md, doc/vco_drift.md and the design
+attempts in doc/attempts/, each naming the command that made it. doc/loop_extremes.md,
 doc/crossed_corners.md, doc/mismatch.md and doc/trim_release.md were made on the second-cut Gm
 (3.8 kOhm of degeneration) and were not run again; doc/vco_drift.md runs the VCO without the
-Gm-C. The CMFB common mode under mismatch with the present resistors is
-in doc/attempts/cm_error_mismatch.md.
+Gm-C.
 
 ## Pins
 
@@ -125,24 +147,27 @@ results tables and plots of doc/datasheet.md from a signoff run), `make loop-ext
 
 `bash .ci/run` installs what it uses and runs `make test`, as CI does. It needs `$PDK_ROOT`,
 `$FLOW_HOME` (OpenROAD-flow-scripts) and the tools above on the PATH, and fails at once without
-them. One whole `bash .ci/run` on a clean clone of commit c7dcf6f, with an empty HOME, took
-74 min 13 s on this 8-core machine: pytest (414 passed) and the frontend's sign-off took about
-a minute, signoff's spec group 45 minutes (26 of 26 items passed) and its faults 29 minutes
-(four fault runs side by side, the two model faults each running the model bench at three
-corners). It ended SIGNOFF PASS for signoff/frontend.toml and SIGNOFF OPEN for
-signoff/norsigma.toml, whose one open item (the planted case cc_tenth, not caught) is on the
-pending list. An earlier whole run on commit 901c547, before the CMFB resistors were enlarged,
-took 73 min 5 s with one tight-tolerance loop run sharing the cores, and ended the same way.
-The commits after c7dcf6f change documents, plots, the text of signoff/pending, and tb/trim.py
-and tb/spice_run.py, which now share one function to write, run and check a deck (checked by
-pytest and by `signoff sim signoff/norsigma.toml trim --corner tt`, which gave code 14 and
-1.0417 % as in CI), and tb/agree.py and tb/model_bench.py, which now use that function, the
-trim bench's loop runner and loop_post's environment reader in place of their own copies
-(checked by pytest and by `signoff sim signoff/norsigma.toml agree --corner tt`, which gave
-0.3125 % and the same two means as CI); the whole run was not repeated on them. Only a `SIGNOFF PASS`
-verdict is a sign-off.
-`SIGNOFF OPEN` means that every failing item is on the pending list.
+them. Only a `SIGNOFF PASS` verdict is a sign-off. `SIGNOFF OPEN` means that every failing item
+is on the pending list.
 
+The cost of a CI run is counted in loop-run equivalents (one loop-deck run at tt in the same run
+counts 1), because a loop run has taken from 7.7 to 44 minutes on this kind of machine from one
+day to the next. On the day of the last review the landed commit spent about 58 of them (55 in
+its benches and faults, and the vco bench, which timed out). This change takes the production
+count out of the model bench (about 0.8 of a loop run in each of its nine runs), runs the
+agreement bench's vco deck at the settings that hold f0 and Kv, shortens the vco deck's sweep
+levels from 120 to 80 ns, and aims the trim fault at the vco bench, for about 40 in all
+(doc/loop_timing.md). scripts/bench_cpu.py makes the table from a run's own logs.
+
+A whole `bash .ci/run` on a clean clone of commit 4a86e87, with an empty HOME and nothing else
+beside it but one vco run for the first 20 minutes, was started at 07:35 on this 8-core machine,
+on a day when a single loop run took 44 minutes of wall time beside eleven other jobs and 28 to
+30 minutes among the CI's own. pytest (483 passed) and signoff/frontend.toml (SIGNOFF PASS)
+took about 4 minutes. At 09:08 the spec group of signoff/norsigma.toml had ended its model, agree, trim, loop, cmfb, noise, startup, logic and flow runs, and every row judged in them was met; the overload, power-down, quantizer and vco runs and the fault group were still to end, and the work session's end at 09:56 stops the run before the fault group can end, so this change has no measured whole-run time. The last whole run that ended is that of commit c7dcf6f: 74 min
+13 s with 414 tests, SIGNOFF PASS for the frontend and SIGNOFF OPEN for signoff/norsigma.toml,
+whose one open item (the planted case cc_tenth) was on the pending list. The commit after
+4a86e87 moves the vco and trim benches' deck expansion into one function of tb/spice_run.py and
+adds scripts/sndr_terms.py and documents, checked by pytest (486 passed) and not by a whole run.
 ## Layout of the repository
 
 | Folder | Contents |

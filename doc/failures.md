@@ -205,3 +205,13 @@ went in. Blocks are in the order of the signal path.
 - **Time-outs set on a fast day.** The vco bench's 10 minutes and the model bench's 60 ran out
   on a day when a loop run took 44 minutes with eleven jobs on eight cores, so the whole
   landing failed. Every bench's minutes is now three times its longest time measured under load.
+- **A matched VCO that ran fast when hot.** The first attempt at matching VCO P and VCO N gave
+  the offset mirror and the NB diode longer channels (XMOD at L = 8 against XMOS at L = 4, XMND
+  at L = 1 against the ring's L = 0.5). It halved the f0 spread at tt, but mirrors of unequal L
+  change their ratio from 27 to 125 C, and the ring ran 25 % fast at ff_hot (reach 11.46,
+  saturated 67.13 MHz). The cell went back to the third cut; a mirror keeps one L on both sides,
+  and ff_hot is run first (doc/attempts/vco_mismatch.md).
+- **A late offset-mirror node.** The same attempt put 36 um2 of gate on PS, discharged after
+  power-down by XMOB's 1.8 uA alone, so PS settled only near 500 ns and the first levels of the
+  vco bench read Kv of the two VCOs 3.7 % apart with no mismatch. Less gate on PS or more
+  current in XMOB is needed before the next attempt.

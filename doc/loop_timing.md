@@ -157,25 +157,73 @@ to peak of the count minus the prediction, summed over the clocks after READY, w
 clock taken out (a steady offset of f0 does not bend the spectrum, so it is printed apart). A
 ring that follows its curve exactly stays within about 2 edges.
 
-| Settings | Straying P (edges) | Straying N (edges) | Timepoints | Iterations | CPU (s) | Load |
-| --- | --- | --- | --- | --- | --- | --- |
-| loop deck: trap, reltol 1.5e-3, 1 ns step | not ended | not ended | | | over 4,059 at 07:31 | 5 to 14, mean 10 |
-| trap, reltol 5e-4, 1 ns step | not ended | not ended | | | over 6,228 at 07:31 | 5 to 14, mean 10 |
-| gear, reltol 1e-3, 1 ns step | not ended | not ended | | | over 6,228 at 07:31 | 5 to 14, mean 10 |
-| reference: gear, reltol 1e-4, 50 ps step (spectrum gap study, other analysis) | 3.4 to 3.7 | 3.4 to 3.7 | | | | |
+| Settings | Straying P (edges) | Straying N (edges) | Timepoints | Iterations | CPU (s) |
+| --- | --- | --- | --- | --- | --- |
+| loop deck: trap, reltol 1.5e-3, 1 ns step | not measured | not measured | | | stopped after over 4,059 |
+| trap, reltol 5e-4, 1 ns step | not measured | not measured | | | stopped after over 6,228 |
+| gear, reltol 1e-3, 1 ns step | not measured | not measured | | | stopped after over 6,228 |
+| reference: gear, reltol 1e-4, 50 ps step (spectrum gap study, other analysis) | 3.4 to 3.7 | 3.4 to 3.7 | | | |
 
-The load is the host's one-minute load average over the runs, on 8 cores, beside the other
-workers' jobs. None of the three slices had ended at 07:31, after 85 to 145 minutes of wall
-time at 60 to 80 % of a core, so their rows are still open. When one ends, its straying is
-written to build/bend/slice/NAME/stray.txt and its counts to the end of its run.log (ngspice's
-`rusage totiter traniter tranpoints`; the deck's `elapsed`, `tranaccept` and `tranrej` are not
-rusage keywords and print nothing, and `rusage all` is used in later copies). The reference
-run was started with the others and stopped after 12 minutes, because at three times the loop
-deck's cost under that load it could not end in time, so its row is the figure of the spectrum
-gap study. The reltol of the spectrum run
-is set by the loop deck's `looptol` parameter and its step cap by `loopstep` (1.5e-3 and 1 ns
-unless set), so the CI rows keep their settings and `make spectrum` passes `--at looptol=5e-4`.
-A `[spice] options` line of a configuration does not serve here: signoff writes it into the
-header, before the deck's own .option line, and ngspice keeps the last value of each option (a
-two-line test deck read reltol from the later line), so it can add an option but cannot
-override one that the deck sets.
+None of the three slices ended. They ran from 05:07 on a day when a whole loop run took 44
+minutes of wall time and 1,485 s of CPU beside eleven other jobs on the eight cores, and they
+were stopped with the work session that started them, after 85 to 145 minutes of wall time and
+before they wrote their tables. The reference was started with them and stopped after 12
+minutes, because at three times the loop deck's cost it could not have ended that day. So the
+table has no figure of its own yet, and the reference row is the spectrum gap study's figure,
+made by an analysis that was not committed. The baseline row must read near that study's 6.3 to
+6.8 edges before the two methods can be compared. A 4.6 us slice costs about 2.7 loop runs at
+the deck's settings, so the next attempt runs the slices where nothing else competes for the
+cores, in a process that outlives the session that starts it.
+
+ngspice-45's `rusage` has no `elapsed`, `tranaccept` or `tranrej` keywords (they print nothing;
+`time`, `accept` and `rejected` do), and it reports no CPU time of its own, so the decks print
+their CPU through `scripts/bench_cpu.py --ngspice`.
+
+The reltol of a spectrum run is set by the loop deck's `looptol` parameter and its step cap by
+`loopstep` (1.5e-3 and 1 ns unless set), so the CI rows keep their settings and `make spectrum`
+passes `--at looptol=5e-4`, a setting chosen by reading ngspice's step control and not yet
+checked by a slice. A `[spice] options` line of a configuration does not serve here: signoff
+writes it into the header, before the deck's own .option line, and ngspice keeps the last value
+of each option (a two-line test deck read reltol from the later line), so it can add an option
+but cannot override one that the deck sets.
+
+## CPU of a CI run
+
+A CI run is counted in loop-run equivalents: the CPU of each bench run over the mean CPU of the
+loop-deck runs at tt in the same CI run, because the wall time of one loop run has ranged from
+7.7 to 44 minutes on this kind of machine. Every deck prints its ngspice's CPU through
+`scripts/bench_cpu.py --ngspice` (ngspice-45's `rusage` gives wall time only), and every command
+bench prints its own and its children's CPU as cpu_s, so `python3 scripts/bench_cpu.py
+build/signoff/norsigma` makes the whole table from a run's logs.
+
+The "before" column is the landed commit 3f88a09, measured on the morning of this change with
+single runs at tt beside eleven other jobs (one loop run at tt, +0.5 FS, took 1,485 s of CPU and
+44 min 28 s of wall time). Its model, agree and trim runs hit their 60-minute time-outs, so they
+were put together from their parts: the production count's loop run (1,123 to 1,229 s), the
+tight vco deck (1,407 s at tt) and the model's Python run. The review's slow day gave 2.17 for
+the model bench and 1.77 for the trim bench. The "after" column is the clean-clone CI run of
+commit 4a86e87, from the runs that had ended at 08:44 (the loop runs at tt took 1,535 to
+1,557 s of CPU, mean 1,547 s, with eight CI jobs and one other job on the cores).
+
+| Bench | Runs in CI | Before, each | After, each (CI run of 4a86e87) | What changed |
+| --- | --- | --- | --- | --- |
+| loop | 13 | 1 | 1.00 (tt), 0.95 (ss_cold) | nothing |
+| overload | 3 | 1 | not ended at 08:44 | nothing |
+| model | 3, and 6 under its two faults | about 2.1 | 1.03 to 1.06 | no production count; 80 ns vco levels; one batched model run |
+| agree | 3 | about 1.9 | 1.04 to 1.11 | vco deck at the f0 and Kv settings |
+| trim | 3 | about 1.55 | 1.55 (ss_cold), 1.70 (tt) | nothing (one run was tried and dropped) |
+| vco | 3, and 3 under the trim fault | about 0.95 | not ended at 08:44 | 80 ns levels (about 27 % shorter) |
+| trim fault | 3 runs of trim before, 3 of vco now | about 1.55 | about 0.7 (estimate) | aimed at vco_saturation |
+| powerdown, quantizer, startup, cmfb, noise | 3 each | 2.5 together | not ended at 08:44 | nothing |
+
+Summed with the run counts, the landed commit spent 55 to 58 loop-run equivalents (55 from
+these figures, 58 with the review's slow-day model and trim figures) and this change about 40,
+a cut of 27 to 31 %, so the 30 % asked for is reached only against the review's figures. The model bench's nine runs carry most of it (19 down to 9.5). The figures
+marked as not ended, and the fault group, come from this estimate and not from the logs; the
+whole table from `scripts/bench_cpu.py` waits for a CI run that ends within the session.
+
+On this day the whole run could not fit in 60 minutes. With loop runs of 28 to 30 minutes of
+wall time in the CI run and 40 loop-run equivalents on eight cores, the spec group needs about
+two hours and the fault group (the model bench at three corners for each model fault) about
+35 minutes more. On the day of the c7dcf6f run (74 minutes for about 55 equivalents) the same
+40 would take about 55 minutes.

@@ -38,7 +38,7 @@ at the 331 kHz tone (tests/test_model.py repeats the check on a short record).
 
 | Parameter | Block run (tb/model_bench.py) |
 | --- | --- |
-| trim code | the production count at code 16, 1.8 V and 27 C, through scripts/production_trim.py |
+| trim code | the 27 C code of the corner's process from the table in tb/vco.py (14, 23, 7), which the trim bench holds to the production count at code 16, 1.8 V and 27 C through scripts/production_trim.py (row trim_code_table) |
 | gm, gm3 | DC sweep of vd over +/-150 mV on the extracted frontend with OP and ON held at VCM, fitted over +/-100 mV |
 | Ro, CL, RB, CC | AC run with OP and ON driven: VP/OP gives the pi network's zero and pole, the admittance at OP gives Ro, CL and RB |
 | follower pole, CF | AC run with vd driven and OP held: the direct path's gain and pole |
@@ -46,7 +46,8 @@ at the 331 kHz tone (tests/test_model.py repeats the check on a short record).
 | Cu | charge into a held output when one CDAC bit rises |
 | Rin, Ru, unit spread | operating point of 100 RDAC units and one input resistor with the kit's mismatch switched on |
 | thermal noise | tb/noise.sp (.noise, 1 kHz to 1 MHz, flicker included), taken as a flat density |
-| VCO curves, V-to-F delay | tb/vco.sp at the trim code: each ring's frequency at every drive level where it runs, and the step delay |
+| VCO curves, V-to-F delay, edge spacing | tb/vco.sp at the trim code: each ring's frequency at every drive level where it runs, the step delay, and the odd edge's place within an edge pair at zero input |
+| VCO f0 and Kv spread | 12.4 % and 3.8 % sigma of VCO P against VCO N over 30 mismatch samples at tt (`make mismatch`, doc/mismatch.md), typed into tb/model_bench.py; each VCO draws its own offset at that sigma over the square root of 2 |
 | phase noise | an estimate from the ring's power by the ring-oscillator expression of Hajimiri, Limotyrakis and Lee (Jitter and phase noise in ring oscillators, section on design trade-offs) |
 | clock jitter | 1 ps rms, an assumption for the clock source |
 
@@ -106,6 +107,26 @@ The loop keeps its counts inside 1 to 14 only up to some loop gain. The model be
 gm_margin, the largest scale of Gm (with its cubic term) at which the SNDR run's tone keeps
 every count of either VCO within 1 to 14 over 65536 clocks, every smaller scale on the grid
 doing so too. The nominal parameters give 1.6.
+
+## What sets the SNDR
+
+`python3 scripts/sndr_terms.py PARAMS --seed N` runs the high tone under one mismatch seed with
+each term switched off in turn, on 16,384-point spectra. On the ff_hot parameters of the model
+bench in the CI run of commit 4a86e87 (its model_params.json) and the seed that gave the worst
+of the 100 (48):
+
+| ff_hot, code 7, seed 48 (dB) | all on | VCO mismatch off | noise off | both off |
+| --- | --- | --- | --- | --- |
+| as measured | 64.18 | 67.81 | 64.28 | 67.99 |
+| straight VCO curves | 75.18 | 75.87 | 84.72 | 82.76 |
+| Gm cubic term off | 64.26 | 68.15 | 64.31 | 68.53 |
+| even ring edges | 64.23 | 68.32 | 64.27 | 68.77 |
+
+The rings' bend sets the figure, and the VCO offset of the seed costs another 3.6 dB on it,
+because one trim word leaves the two rings at different points of their curves, so each sees a
+second harmonic of the swing. The Gm's cubic term, the noise and the uneven edges move it by
+under 0.5 dB. The same run at tt (seed 48) read 69.07 dB all on, 72.24 dB with the VCO mismatch
+off and 75.17 dB with straight curves.
 
 ## Limits of the model
 

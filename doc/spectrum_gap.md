@@ -55,21 +55,22 @@ the same commands, gave 62.8 dB against 69.2 dB, with the third harmonic at -50.
    terms themselves, so they do not separate the two cases.
 
 5. **The straying, measured again, and the spectrum settings.** scripts/ring_stray.py now makes
-   the straying figure of item 4 from a loop table and a vco bench table. The 4.6 us slice was
-   run again at the loop deck's settings, at trap with reltol 5e-4 and at gear with reltol
-   1e-3, each in build/bend/slice/NAME/ (doc/loop_timing.md, settings on the ring's bend, gives
-   the deck, the commands and the figures). The reference (gear, reltol 1e-4, 50 ps) was not
-   run again. Trap with reltol 5e-4 was taken for the spectrum before these runs ended, because
-   a whole record at tighter settings needs two to four hours on one core. The choice rests on a
-   reading of ngspice's step control, not on a run: the loop deck's reltol lets each Newton
-   step stop 1.35 mV from the solution at VP and VN, while the charge on a ring node (about
-   5 fF at 1.8 V) lies below the default chgtol, so the truncation limit on a ring edge hardly
-   follows reltol and the Newton tolerance does.
+   the straying figure of item 4 from a loop table and a vco bench table, with tests. The
+   4.6 us slice was started at the loop deck's settings, at trap with reltol 5e-4 and at gear
+   with reltol 1e-3, and the reference (gear, reltol 1e-4, 50 ps) too, but none of them ended
+   (doc/loop_timing.md, settings on the ring's bend). Trap with reltol 5e-4 was taken for the
+   spectrum before any slice could end. The choice rests on a reading of ngspice's step
+   control, not on a run: the loop deck's reltol lets each Newton step stop 1.35 mV from the
+   solution at VP and VN, while the charge on a ring node (about 5 fF at 1.8 V) lies below the
+   default chgtol, so the truncation limit on a ring edge hardly follows reltol and the Newton
+   tolerance does.
 6. **The ff_hot spectrum.** `make spectrum` takes CORNER and CODE. The ff_hot record at code 7
-   was started in a clean checkout of the landed commit (with the files of this change) as
-   `signoff sim tb/spectrum/spectrum.toml loop -D code=7 --corner ff_hot --at vin=0 --at trim=7
-   --at tone=0.70795 --at ftone=292968.75 --at tstop=11.4u --at looptol=5e-4 --samples 0 -j 1
-   --out build/spectrum/ff_hot_7`, with its params bench run apart on the next free core.
+   was started at 05:20 in a clean checkout of the landed commit (with the files of this
+   change) as `signoff sim tb/spectrum/spectrum.toml loop -D code=7 --corner ff_hot --at vin=0
+   --at trim=7 --at tone=0.70795 --at ftone=292968.75 --at tstop=11.4u --at looptol=5e-4
+   --samples 0 -j 1 --out build/spectrum/ff_hot_7`. At that day's speed it would have needed
+   well over four hours, so it was stopped after 2 h 10 min, before the end of the session
+   would have stopped it, to free a core for the CI run. No ff_hot record exists yet.
 
 ## Open
 

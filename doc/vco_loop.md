@@ -27,7 +27,7 @@ the 40 ns settling skip. PH0 falling to the next PH1 rising is the short interva
 rising to the next PH1 falling the long one. The pair must add up to two edges of the period
 measured from the five saved phases within 50 %, or the measure fails. Phases in the wrong
 order or two stages apart are off by a factor of two or more, so they cannot give a figure. The
-limit is loose because the model bench runs the same deck at 100 ps steps.
+limit is loose because the agree bench runs the same deck at 100 ps steps.
 `tests/test_vco_post.py` checks known spacings (0.29, 0.5, 0.7), inverted phases (which read
 1 - f), swapped phases, a phase two stages on, and a missing or flat phase.
 
@@ -39,7 +39,8 @@ limit is loose because the model bench runs the same deck at 100 ps steps.
 The design review read 0.29, 0.32 and 0.18 at tt, ss_cold and ff_hot on the third cut. The
 mismatch attempt does not touch the ring stages, and its tt figure agrees. Its ff_hot figure
 (0.12) is lower, because that cell runs 25 % fast at ff_hot and starves the two sides
-differently there. The third cut's own figures come from the next vco bench run of CI.
+differently there. The third cut's own figures are printed by the vco and model benches at
+every corner (README).
 
 ## Sampling flip-flops on every phase
 
@@ -47,16 +48,15 @@ The loaded deck is the vco bench deck with each phase driving a real qdff (the S
 `cells/quantizer.spice`), whose output carries the gate load of the P flip-flop's input. The
 clock comes from a 100 MHz source with 100 ps edges through 300 Ohm and three inverters sized as
 the quantizer's clock path (the enable NAND is left out). A parameter `clk_amp` scales the
-source, so 0 holds every flip-flop with CK low (not run yet). The deck is generated from
-`tb/vco.sp` by `build/vco/flops/make_deck.py` and run through `python3 build/vco/flops/run.py`,
-a copy of the vco bench's command with the deck swapped, from `build/vco/flops/flops.toml`:
-
-    signoff sim build/vco/flops/flops.toml flops --corner tt --samples 0 -j 1
+source, so 0 holds every flip-flop with CK low (not run yet). The deck, its generator and its
+runner were written in a scratch folder and are not in the repository yet, so the figures below
+cannot be rerun from it. They are kept as a record of what the runs showed, and the deck will
+come into tb/ as a parameter of tb/vco.sp before any row or model parameter rests on it.
 
 At the vco bench's own settings (gear, reltol 1e-5, 10 ps) the loaded run passed signoff's
 30-minute limit for a command bench at tt and gave no figure (the bare deck takes about 24
 minutes on the same machine). Both decks were then run with only their `.option` and `.tran`
-lines changed to the model bench's settings (gear, default reltol, 100 ps step, `LOOSE` in
+lines changed to the agree bench's settings (gear, default reltol, 100 ps step, `LOOSE` in
 `tb/vco.py`), through plain `ngspice -b` on the decks that signoff had expanded, and measured
 with `tb/vco_post.py`. The bare deck took 2.4 minutes and the loaded one 8.8.
 

@@ -19,7 +19,7 @@ MC_MM_SWITCH = 1, seeds 1 to 30). Probe devices sized as one ring stage's starve
 their own mismatch switched off (mult very large), sit on each VCO's PB and NB. Their currents
 carry every error ahead of the ring, weighted 0.71 for the PMOS side and 0.29 for the NMOS
 side (the share of each edge in the period at tt). The same trick on a device of the cell
-removes that device's draw. The script is `build/vco/op/mc2.py CELL 30`, at tt on the
+removes that device's draw. The script ran from a scratch folder and is not in the repository, at tt on the
 schematic.
 
 | Cell | PMOS probe, P against N | NMOS probe | Weighted |
