@@ -20,18 +20,17 @@ settled.
 
 ## Results
 
-Two clean-clone runs of `bash .ci/run` stand behind the table, and each row names its own. The
-model, agreement and model-parameter rows come from the run of commit 4a86e87 (the model with
-uneven ring edges and VCO mismatch, on the third-cut cells). The transistor rows come from the
-run of commit c7dcf6f, because no cell has changed since then; rows that the run of 4a86e87 had
-also finished when this was written are given from it. The frontend (Gm-C, followers and pi
+The table comes from the clean-clone run of `bash .ci/run` on commit 4a86e87 (the model with
+uneven ring edges and VCO mismatch, on the third-cut cells), whose spec group had ended every
+run but one when this was written. The overload figure at ff_hot, still running then, is given
+from the clean-clone run of commit c7dcf6f, because no cell has changed since. The frontend (Gm-C, followers and pi
 network) is drawn and simulated as its extracted netlist (capacitance only) in every bench. The
 other cells are schematic transistors with estimated wire loads for the routes between them.
 Loop runs use code 16 and the sequencer in Icarus. The model and vco benches run at the 27 C
 code of each process (14 at tt, 23 at ss, 7 at ff), which the trim bench finds with the
 production count and holds to that table (row trim_code_table). The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, res and cap high) and ff_hot (1.98 V, 125 C, res and cap low).
-The datasheet (doc/datasheet.md) gives the figures of the c7dcf6f run with their plots.
+The datasheet (doc/datasheet.md) still gives the figures of the c7dcf6f run with their plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Run |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -43,25 +42,24 @@ The datasheet (doc/datasheet.md) gives the figures of the c7dcf6f run with their
 | mean code at +0.5 FS, model against transistors (% FS) | 2 | 0.31 | 0.94 | 0.63 | agree | 4a86e87 |
 | code deviation over 64 clocks at +0.5 FS, transistors and model | | 0.87, 0.87 | 0.64, 0.60 | 1.10, 0.95 | agree | 4a86e87 |
 | mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.63, 0, 0.31 | 0.47, 0, 0.31 | 0, 0, 0.31 | loop | 4a86e87 |
-| mean-code error with mismatch, vin = 0, 3 of 4 samples ended (% FS) | 3 | 0 to 0.47 | | | loop | 4a86e87 |
+| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0 to 0.47 | | | loop | 4a86e87 |
 | PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop | 4a86e87 |
 | smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 12 | 2, 9 | 6, 12 | loop | 4a86e87 |
 | VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.69 | 1.50 | loop | 4a86e87 |
-| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.47 | 0.94 | 0.63 | overload | c7dcf6f |
-| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown | c7dcf6f |
+| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.31 | 0.78 | 0.63 (c7dcf6f; not ended in 4a86e87 at 09:29) | overload | 4a86e87 |
+| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown | 4a86e87 |
 | VCO frequency error after the production trim, released loop, 1.8 V, 27 C (%) | 3 | 0.83 (code 14) | 1.25 (code 23) | 0.83 (code 7) | trim | 4a86e87 |
 | production code less the table's code | 0 (own row) | 0 | 0 | 0 | trim | 4a86e87 |
-| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -51.8 | -68.6 | -45.4 | vco | c7dcf6f |
-| VCO count difference before 15 edges a clock | 12 min | 14.5 | 14.2 | 14.9 | vco | c7dcf6f |
-| VCO saturated frequency (MHz) | 66 max | 62.4 | 53.4 | 58.4 | vco | c7dcf6f |
-| VCO Kv and V-to-F delay (MHz/V, ns) | | 132, 3.2 | 118, 2.4 | 110, 3.6 | vco | c7dcf6f |
-| V-to-F delay with 80 ns sweep levels (ns) | | 2.71 | 2.35 | 2.91 | model | 4a86e87 |
+| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -52.3 | -80.9 | -45.5 | vco | 4a86e87 |
+| VCO count difference before 15 edges a clock | 12 min | 15.0 | 14.2 | 14.9 | vco | 4a86e87 |
+| VCO saturated frequency (MHz) | 66 max | 62.4 | 53.3 | 58.4 | vco | 4a86e87 |
+| VCO Kv and V-to-F delay with 80 ns sweep levels (MHz/V, ns) | | 132, 2.71 | 118, 2.35 | 110, 2.91 | vco | 4a86e87 |
 | CMFB phase margin, Tian probe (deg) | 60 min | 79.3 | 84.9 | 73.5 | cmfb | 4a86e87 |
 | Gm-C DC gain (dB) | 40 min | 52.2 | 51.4 | 50.6 | cmfb | 4a86e87 |
 | tail margin at 0.83 V input CM (mV) | 50 min | 101 | 116 | 51 | cmfb | 4a86e87 |
 | thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 76.6 | 77.2 | 75.9 | noise | 4a86e87 |
 | bias start-up, enable and supply ramp (ns) | 300 | 228 | 288 | 201 | startup | 4a86e87 |
-| quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer | c7dcf6f |
+| quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer | 4a86e87 |
 | sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic | 4a86e87 |
 | routed sequencer: setup slack (slow), hold slack (fast), violations | 0, 0, 0 | 4.18 ns, 0.17 ns, 0 | | | flow | 4a86e87 |
 
@@ -156,14 +154,15 @@ day to the next. On the day of the last review the landed commit spent about 58 
 its benches and faults, and the vco bench, which timed out). This change takes the production
 count out of the model bench (about 0.8 of a loop run in each of its nine runs), runs the
 agreement bench's vco deck at the settings that hold f0 and Kv, shortens the vco deck's sweep
-levels from 120 to 80 ns, and aims the trim fault at the vco bench, for about 40 in all
-(doc/loop_timing.md). scripts/bench_cpu.py makes the table from a run's own logs.
+levels from 120 to 80 ns, and aims the trim fault at the vco bench, for about 38 in all, a cut
+of 31 to 35 % (doc/loop_timing.md, measured in the spec group of the 4a86e87 run, with the fault
+group estimated from the same benches). scripts/bench_cpu.py makes the table from a run's own logs.
 
 A whole `bash .ci/run` on a clean clone of commit 4a86e87, with an empty HOME and nothing else
 beside it but one vco run for the first 20 minutes, was started at 07:35 on this 8-core machine,
 on a day when a single loop run took 44 minutes of wall time beside eleven other jobs and 28 to
 30 minutes among the CI's own. pytest (483 passed) and signoff/frontend.toml (SIGNOFF PASS)
-took about 4 minutes. At 09:08 the spec group of signoff/norsigma.toml had ended its model, agree, trim, loop, cmfb, noise, startup, logic and flow runs, and every row judged in them was met; the overload, power-down, quantizer and vco runs and the fault group were still to end, and the work session's end at 09:56 stops the run before the fault group can end, so this change has no measured whole-run time. The last whole run that ended is that of commit c7dcf6f: 74 min
+took about 4 minutes. At 09:29, 1 h 54 min in, the spec group of signoff/norsigma.toml had ended every run but the overload run at ff_hot, and every row judged was met except the stretch rows sndr_model_stretch (66.29 dB at ff_hot against 68) and powerdown_current_hot (39.8 uA), both listed. The fault group had not started, and the work session's end at 09:56 stops the run before it can end, so this change has no measured whole-run time. By its spec group it needs about 2 h 40 min on such a day, past the 60 minutes asked for. The last whole run that ended is that of commit c7dcf6f: 74 min
 13 s with 414 tests, SIGNOFF PASS for the frontend and SIGNOFF OPEN for signoff/norsigma.toml,
 whose one open item (the planted case cc_tenth) was on the pending list. The commit after
 4a86e87 moves the vco and trim benches' deck expansion into one function of tb/spice_run.py and

@@ -201,29 +201,36 @@ single runs at tt beside eleven other jobs (one loop run at tt, +0.5 FS, took 1,
 44 min 28 s of wall time). Its model, agree and trim runs hit their 60-minute time-outs, so they
 were put together from their parts: the production count's loop run (1,123 to 1,229 s), the
 tight vco deck (1,407 s at tt) and the model's Python run. The review's slow day gave 2.17 for
-the model bench and 1.77 for the trim bench. The "after" column is the clean-clone CI run of
-commit 4a86e87, from the runs that had ended at 08:44 (the loop runs at tt took 1,535 to
-1,557 s of CPU, mean 1,547 s, with eight CI jobs and one other job on the cores).
+the model bench and 1.77 for the trim bench. The "after" column is the spec group of the
+clean-clone CI run of commit 4a86e87, read from each run's cpu_s at 09:29, when every run but
+the overload run at ff_hot had ended (the three loop runs at tt took 1,535 to 1,557 s, mean
+1,547 s, the unit). The fault group had not started then, so its row is an estimate from the
+spec runs of the same benches.
 
-| Bench | Runs in CI | Before, each | After, each (CI run of 4a86e87) | What changed |
-| --- | --- | --- | --- | --- |
-| loop | 13 | 1 | 1.00 (tt), 0.95 (ss_cold) | nothing |
-| overload | 3 | 1 | not ended at 08:44 | nothing |
-| model | 3, and 6 under its two faults | about 2.1 | 1.03 to 1.06 | no production count; 80 ns vco levels; one batched model run |
-| agree | 3 | about 1.9 | 1.04 to 1.11 | vco deck at the f0 and Kv settings |
-| trim | 3 | about 1.55 | 1.55 (ss_cold), 1.70 (tt) | nothing (one run was tried and dropped) |
-| vco | 3, and 3 under the trim fault | about 0.95 | not ended at 08:44 | 80 ns levels (about 27 % shorter) |
-| trim fault | 3 runs of trim before, 3 of vco now | about 1.55 | about 0.7 (estimate) | aimed at vco_saturation |
-| powerdown, quantizer, startup, cmfb, noise | 3 each | 2.5 together | not ended at 08:44 | nothing |
+| Bench | Runs in CI | Before, each | After, each (CI run of 4a86e87) | After, all runs | What changed |
+| --- | --- | --- | --- | --- | --- |
+| loop | 13 | 1 | 0.90 to 1.01 | 12.60 | nothing |
+| overload | 3 | 1 | 0.79, 0.85 (ff_hot not ended) | about 2.5 | nothing |
+| model | 3 | about 2.1 | 1.04 to 1.06 | 3.14 | no production count; 80 ns vco levels; one batched model run |
+| agree | 3 | about 1.9 | 1.04 to 1.11 | 3.24 | vco deck at the f0 and Kv settings |
+| trim | 3 | about 1.55 | 1.55 to 1.70 | 4.95 | nothing (one run was tried and dropped) |
+| vco | 3 | about 0.95 | 0.51 to 0.55 | 1.59 | 80 ns sweep levels |
+| powerdown | 2 | 0.4 each | 0.46 | 0.92 | nothing |
+| quantizer | 3 | 0.3 each | 0.19 to 0.23 | 0.60 | nothing |
+| startup, cmfb, noise, logic, flow | 11 | small | 0.07 at most | 0.27 | nothing |
+| faults: cdac_unit_tenfold, cc_tenth | 6 model runs | about 2.1 each | about 1.05 each (estimate) | about 6.3 | as the model bench |
+| fault: trim_tail_double | 3 | trim, about 1.55 each | vco, about 0.53 each (estimate) | about 1.6 | aimed at vco_saturation |
 
-Summed with the run counts, the landed commit spent 55 to 58 loop-run equivalents (55 from
-these figures, 58 with the review's slow-day model and trim figures) and this change about 40,
-a cut of 27 to 31 %, so the 30 % asked for is reached only against the review's figures. The model bench's nine runs carry most of it (19 down to 9.5). The figures
-marked as not ended, and the fault group, come from this estimate and not from the logs; the
-whole table from `scripts/bench_cpu.py` waits for a CI run that ends within the session.
+The spec group spent 29.0 loop-run equivalents in the runs that had ended, about 29.8 with the
+last overload run, and with the fault group about 37.7 in all. The landed commit spent 55 to 58
+(55 from the "before" figures, 58 with the review's slow-day model and trim figures), so the cut
+is 31 to 35 %. The model bench's nine runs carry most of it (about 19 down to 9.5), then the
+trim fault (4.7 down to 1.6) and the vco bench. `python3 scripts/bench_cpu.py
+build/signoff/norsigma` makes the same table from the logs of a run that has ended; it refuses
+a folder whose run printed no cpu_s, as the overload run at ff_hot had not at 09:29.
 
-On this day the whole run could not fit in 60 minutes. With loop runs of 28 to 30 minutes of
-wall time in the CI run and 40 loop-run equivalents on eight cores, the spec group needs about
-two hours and the fault group (the model bench at three corners for each model fault) about
-35 minutes more. On the day of the c7dcf6f run (74 minutes for about 55 equivalents) the same
-40 would take about 55 minutes.
+On this day the whole run could not fit in 60 minutes. The spec group took about 1 h 58 min of
+wall time with loop runs of 28 to 30 minutes, and the fault group (the model bench at three
+corners for each model fault, about 35 minutes of wall time) had not started when the work
+session ended. On the day of the c7dcf6f run (74 minutes for about 55 equivalents) the same 38
+would take about 50 minutes.

@@ -103,4 +103,8 @@ at tt reads 15.0 against 14.46. The V-to-F delay moves most: 2.71 ns at tt again
 though the step and the zero level before it have the same lengths as before. The step is read
 from where PB and NB stand in the last 10 ns before it and at its end, so the slow tail of the
 levels before it still enters the figure, and the delay is known to about 15 %. The model takes
-its delay from this figure. ss_cold was not run with the shorter levels before the CI run.
+its delay from this figure. ss_cold was not run with the shorter levels before the CI run. In
+the CI run of commit 4a86e87 it read a third harmonic of -80.9 dB against -68.6 dB with 120 ns
+levels, f0, Kv, reach and the saturated frequency as before (117.5 MHz/V, 14.18 edges,
+53.33 MHz) and a delay of 2.35 ns as before. That corner's bend is so small that the odd fit
+of f_P - f_N reads it with little precision, and both figures lie far inside the row.
