@@ -17,7 +17,6 @@ BAND_HZ = 1e6
 SNDR_SEED = 1            # unit mismatch draw of the SNDR runs
 SEEDS = range(1, 101)
 GM_SCALES = np.round(np.arange(1.0, 3.001, 0.05), 2)
-MARGIN_POINTS = 16384
 COUNT_RANGE = (1, 14)    # counts a VCO may reach in a clock without being flagged
 DC_SETTLE = 256          # clocks from rest before the DC window, 2.56 us at 100 MHz
 DC_WINDOW = 64
@@ -113,11 +112,6 @@ def gm_margin(count, scales=GM_SCALES):
     either VCO within COUNT_RANGE."""
     low, high = COUNT_RANGE
     return margin(scales, np.all((count >= low) & (count <= high), axis=(1, 2)))
-
-
-def gm_margin_figures(params, points=MARGIN_POINTS, scales=GM_SCALES):
-    count = loop.simulate(params, margin_lanes(params, points, scales), SETTLE + points).count
-    return {"gm_margin": gm_margin(count[:, :, SETTLE:], scales)}
 
 
 def all_figures(params, points=POINTS, seeds=SEEDS, scales=GM_SCALES):

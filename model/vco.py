@@ -1,4 +1,4 @@
-"""VCO curves: a fifth-order fit split into f0 + Kv u and the residual."""
+"""VCO curves: a fifth-order fit of each measured table, with f0 and Kv as its first two terms."""
 
 import numpy as np
 from numpy.polynomial import polynomial
@@ -38,9 +38,6 @@ class Curves:
         f = self.horner(self.coefficients, inside)
         f = f + np.where(u > self.u_high, self.slope_high, self.slope_low) * (u - inside)
         return np.maximum(f, 0.0) if clip else f
-
-    def residual(self, u):
-        return self.frequency(u) - self.f0_hz - self.kv_hz_per_v * u
 
 
 def fit_error_hz(table):

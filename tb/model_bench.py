@@ -421,9 +421,7 @@ def main(argv=None):
         if options.code is None:
             # The table holds the code production sets at 27 C and 1.8 V, and the trim bench's
             # code_from_table row fails CI when the production count at a corner disagrees.
-            code = vco.corner_code(os.environ.get("SIGNOFF_TRIM_CODE"))
-            if code is None:
-                code = vco.process_code(process)
+            code = vco.table_code(process, os.environ.get("SIGNOFF_TRIM_CODE"))
         else:
             code = options.code
         print_figures({"trim_code": code})

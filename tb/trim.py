@@ -366,12 +366,6 @@ def released_frequency(code, workdir, header, netlist, root):
     return production_trim.frequency_hz(count)
 
 
-def table_code(process, corner_text=None):
-    """The code the model and vco benches take for this corner: its own trim_code, or its process's."""
-    code = vco.corner_code(corner_text)
-    return vco.process_code(process) if code is None else code
-
-
 def check_fold(clamped, released):
     """Raise TrimError when the loop count and the ring's own period disagree.
 
@@ -389,7 +383,7 @@ def main():
         process = os.environ.get("SIGNOFF_PROCESS")
         if not process:
             raise TrimError("environment not set: 'SIGNOFF_PROCESS'")
-        expected = table_code(process, os.environ.get("SIGNOFF_TRIM_CODE"))
+        expected = vco.table_code(process, os.environ.get("SIGNOFF_TRIM_CODE"))
     except SpiceError as missing:
         print(f"trim: {missing}", file=sys.stderr)
         return 2

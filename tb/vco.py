@@ -41,6 +41,12 @@ def corner_code(text):
     return int(value)
 
 
+def table_code(process, corner_text=None):
+    """The code the model and vco benches take for this corner: its own trim_code, or its process's."""
+    code = corner_code(corner_text)
+    return process_code(process) if code is None else code
+
+
 # f0 and Kv alone: the bench's settings before the third harmonic needed tighter ones. They
 # hold f0 and Kv within about 1 % at a seventh of the cost (doc/vco_bench.md).
 LOOSE = (".option method=gear klu bypass=1", "100p")
@@ -66,7 +72,7 @@ def with_settings(text, settings):
 
 
 def run(workdir, root, header, netlist, vdd, process, code=None, settings=None):
-    """VCO figures at code (or the process's code). settings (option, tran) replaces the deck's."""
+    """VCO figures at code (or the process's code). settings (option, step cap) replaces the deck's."""
     if code is None:
         code = process_code(process)
 

@@ -301,8 +301,9 @@ def test_margin_stops_at_the_first_scale_out_of_range(within, expected):
 def test_gm_margin_of_the_nominal_loop(design):
     # the nominal loop keeps its counts within 3 to 12 up to 1.4 times its Gm and reaches 0 and
     # 18 at twice it
-    result = figures.gm_margin_figures(design, points=2048, scales=[1.0, 1.4, 2.0, 3.0])
-    assert result["gm_margin"] == 1.4
+    points, scales = 2048, [1.0, 1.4, 2.0, 3.0]
+    count = loop.simulate(design, figures.margin_lanes(design, points, scales), figures.SETTLE + points).count
+    assert figures.gm_margin(count[:, :, figures.SETTLE:], scales) == 1.4
 
 
 @pytest.mark.parametrize("change, message", [

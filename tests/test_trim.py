@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import trim  # noqa: E402
+import vco  # noqa: E402
 import trim_release  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -596,7 +597,7 @@ def test_bench_without_a_table_code_fails(bench_env, monkeypatch):
 @pytest.mark.parametrize("process, text, code", [("tt", None, 14), ("ss", None, 23), ("ff", None, 7),
                                                  ("tt", "9", 9)])
 def test_table_code(process, text, code):
-    assert trim.table_code(process, text) == code
+    assert vco.table_code(process, text) == code
 
 
 def test_check_fold():
