@@ -85,7 +85,15 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# The tests run beside signoff, whose last runs leave cores idle, and their log is printed after
+# it. Both must pass.
+test: deps build layout
+	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; checks=$$?; \
+	wait $$tests; passed=$$?; \
+	echo "== pytest"; cat build/pytest.log; \
+	$(MAKE) --no-print-directory pending; \
+	test $$checks -eq 0 && test $$passed -eq 0
 
 # VCO drift with the 27 C trim code over supply and temperature (DR2), recorded in doc/
 vco-drift: build
@@ -99,6 +107,11 @@ mismatch:
 	-signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j $(JOBS) --out build/mismatch
 	$(PYTHON) scripts/mismatch.py build/mismatch --benches $(MISMATCH_BENCHES) \
 	  --command "signoff sim tb/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner tt --samples 30 -j $(JOBS)"
+
+# the vco bench with the quantizers on the phases, at the three corners, outside CI (doc/vco_loop.md)
+.PHONY: vco-loop
+vco-loop: build
+	signoff sim tb/vco_loop/vco_loop.toml vco -j $(JOBS) --out build/vco_loop
 
 # the block benches at the four crossed corners, outside CI (doc/crossed_corners.md)
 CROSSED_BENCHES ?= startup cmfb noise quantizer vco trim

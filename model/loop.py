@@ -1,5 +1,6 @@
 """Time-domain model of the loop, several lanes (tones or mismatch seeds) at once."""
 
+import copy
 import dataclasses
 
 import numpy as np
@@ -17,6 +18,16 @@ SUBSTEPS = 4
 NOISE_SEED = 20250
 START_ONES = 8
 VCO_STREAM = 2           # second key of a seed's VCO draws, so the RDAC draws stay as they were
+DRAW_BLOCK = 256         # clocks of noise drawn in one call
+
+
+def pair(p, n):
+    """Columns p and n of the state as one slice, so that a pair is a view and not a copy."""
+    return slice(p, n + 1, n - p)
+
+
+OUT, VCO_IN, DELAYED, THETA = pair(OP, ON), pair(VP, VN), pair(UP, UN), pair(THETA_P, THETA_N)
+DAC, RESIDUAL = pair(DAC_P, DAC_N), pair(RES_P, RES_N)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,8 +69,32 @@ def last_edge(theta, odd_fraction=0.5):
     edge 2k at theta = 2k and edge 2k + 1 at 2k + 2 odd_fraction. Even spacing (0.5) gives
     floor(theta).
     """
-    pair = np.floor(theta / 2)
-    return 2 * pair + (theta - 2 * pair >= 2 * odd_fraction)
+    even = 2 * np.floor(theta / 2)
+    return even + (theta - even >= 2 * odd_fraction)
+
+
+def bit_patterns():
+    """Bits of every possible sample, shape (15 * 30, 15).
+
+    The bits depend only on the last position mod 15 and on the count mod 30, so pattern
+    30 (position mod 15) + (count mod 30) covers every count, negative and wrapped ones too.
+    """
+    position = np.repeat(np.arange(STAGES), 2 * STAGES).astype(float)
+    count = np.tile(np.arange(2 * STAGES), STAGES)
+    return phase_bits(position, position + count)
+
+
+PATTERNS = bit_patterns()
+PATTERN_ONES = PATTERNS.sum(-1).astype(np.int8)
+
+
+def wrapped(x, n):
+    """x mod n of whole numbers held as floats, as % gives it, at a third of its cost."""
+    return x - n * np.floor(x / n)
+
+
+def pattern_index(position, count):
+    return (wrapped(position, STAGES) * (2 * STAGES) + wrapped(count, 2 * STAGES)).astype(np.intp)
 
 
 def unit_draws(params, seed):
@@ -155,16 +190,32 @@ class Loop:
         inverse = np.linalg.inv(capacitance_matrix(params))
         self.charge_to_out, self.charge_to_in = inverse[0, 1], inverse[1, 1]
 
+        # per-lane constants of the clock loop
+        self.lane_curves = self.curves.for_lanes(len(lanes))
+        self.f0_hz = self.f0_scale * self.curves.f0_hz
+        self.kv_hz_per_v = self.kv_scale * self.curves.kv_hz_per_v
+        self.alpha_sum = self.alpha[:, 0] + self.alpha[:, 1]
+        self.gm3 = self.gm_scale * params.gm3_a_per_v3
+        self.unit_charge = -params.cu_f * params.vdd_v
+        self.zero = np.zeros((len(lanes), 2))
+
     def frequency(self, u):
         """Each lane's VCO frequencies at inputs u, shape (lanes, 2), with its mismatch offsets."""
-        f0 = self.curves.f0_hz
-        shifted = self.f0_scale * f0 + self.kv_scale * (self.curves.frequency(u, clip=False) - f0)
-        return np.maximum(shifted, 0.0)
+        curves = self.lane_curves
+        shifted = self.f0_hz + self.kv_scale * (curves.frequency(u, clip=False) - curves.f0_hz)
+        return np.maximum(shifted, self.zero, out=shifted)
 
-    def residual(self, u):
+    def residual(self, u, out=None):
         """Each lane's VCO frequency less its linear part, as rate_matrix takes it."""
-        return (self.frequency(u) - self.f0_scale * self.curves.f0_hz
-                - self.kv_scale * self.curves.kv_hz_per_v * u)
+        return np.subtract(self.frequency(u) - self.f0_hz, self.kv_hz_per_v * u, out=out)
+
+    def lanes_of(self, index):
+        """A shallow copy for the lanes in index, with the arrays of late_update_rates cut to them."""
+        part = copy.copy(self)
+        part.lanes = [self.lanes[i] for i in index]
+        for name in ("rates", "gm3", "alpha_sum", "half_swing"):
+            setattr(part, name, getattr(self, name)[index])
+        return part
 
     def dac_level(self, bits):
         """DAC part of SP - VCM and SN - VCM, shape (lanes, 2)."""
@@ -172,22 +223,28 @@ class Loop:
         levels = np.where(bits == 1, p.vrefn_v, p.vrefp_v)
         return (self.beta * levels).sum(-1) + (self.alpha - 1) * p.vcm_v
 
+    def dac_table(self):
+        """dac_level of every bit pattern, shape (lanes, 2, patterns), in PATTERNS order."""
+        shape = (len(self.lanes), 2, STAGES)
+        return np.stack([self.dac_level(np.broadcast_to(bits, shape)) for bits in PATTERNS], -1)
+
     def differential(self, sine, dac, noise):
-        return (self.alpha[:, 0] + self.alpha[:, 1]) * (self.half_swing * sine + noise / 2) \
-            + dac[:, 0] - dac[:, 1]
+        return self.alpha_sum * (self.half_swing * sine + noise / 2) + dac[:, 0] - dac[:, 1]
 
     def cdac_jump(self, ones_before, ones_after):
         """A bit at 1 takes its bottom plate from VDD to 0, which pulls VP down."""
-        charge = -self.params.cu_f * self.params.vdd_v * (ones_after - ones_before)
         jump = np.zeros((len(self.lanes), STATES))
-        jump[:, [OP, ON]] = self.charge_to_out * charge
-        jump[:, [VP, VN]] = self.charge_to_in * charge
+        self.cdac_charge(ones_before, ones_after, jump)
         return jump
+
+    def cdac_charge(self, ones_before, ones_after, jump):
+        charge = self.unit_charge * (ones_after - ones_before)
+        jump[:, OUT] = self.charge_to_out * charge
+        jump[:, VCO_IN] = self.charge_to_in * charge
 
     def run(self, clocks, noise=True, seed=NOISE_SEED):
         p = self.params
         lanes = len(self.lanes)
-        rng = np.random.default_rng(seed)
         h = self.substep
         noisy = np.array([float(noise and lane.noise) for lane in self.lanes])
         drawing = bool(noisy.any())
@@ -198,6 +255,11 @@ class Loop:
                                               * self.period) * noisy[:, None]
         half_cos = np.cos(self.omega * h / 2)
         half_sin = np.sin(self.omega * h / 2)
+        if drawing:
+            draws = clock_draws(np.random.default_rng(seed), walk_rms, jitter, thermal_rms, self.substeps)
+            # a lane without jitter never updates late, so only the others take the correction
+            timed = np.flatnonzero(jitter[:, 0])
+            timed_lanes = self.lanes_of(timed)
 
         z = np.zeros((lanes, SIZE))
         z[:, COS] = [1.0 if lane.frequency_hz else 0.0 for lane in self.lanes]
@@ -206,40 +268,53 @@ class Loop:
         z[:, ONE] = 1.0
         bits = np.zeros((lanes, 2, STAGES), dtype=np.int8)
         bits[:, :, :START_ONES] = 1
-        z[:, [DAC_P, DAC_N]] = self.dac_level(bits)
+        z[:, DAC] = self.dac_level(bits)
+        ones = bits.sum(-1)
         odd = p.vco_odd_fraction
-        position = last_edge(z[:, [THETA_P, THETA_N]], odd)
+        position = last_edge(z[:, THETA], odd)
 
-        code = np.zeros((lanes, clocks), dtype=np.int16)
-        count = np.zeros((lanes, 2, clocks), dtype=np.int16)
+        # every pattern's DAC level, read by lane, side and pattern index in one flat take
+        levels = self.dac_table().ravel()
+        rows = (np.arange(lanes)[:, None] * 2 + np.arange(2)) * len(PATTERNS)
+        jump = np.zeros((lanes, STATES))
+        stepped = np.zeros((lanes, STATES, 1))
+        counts = np.zeros((clocks, lanes, 2), dtype=np.int16)
+        ones_record = np.zeros((clocks, lanes, 2), dtype=PATTERN_ONES.dtype)
+
         for k in range(clocks):
             # rising edge: sample both rings
             if drawing:
-                z[:, [THETA_P, THETA_N]] += walk_rms * rng.standard_normal((lanes, 2))
-            delayed = z[:, [UP, UN]]
-            late = jitter * rng.standard_normal((lanes, 1)) if drawing else 0.0
-            theta = z[:, [THETA_P, THETA_N]] + EDGES_PER_PERIOD * self.frequency(delayed) * late
+                walk, sample_late, rise_noise, update_late, fall_noise = next(draws)
+                z[:, THETA] += walk
+                delayed = z[:, DELAYED].copy()
+                theta = z[:, THETA] + EDGES_PER_PERIOD * self.frequency(delayed) * sample_late
+            else:
+                rise_noise = fall_noise = None
+                theta = z[:, THETA]
             sample = last_edge(theta, odd)
-            new_bits = phase_bits(position, sample)
-            count[:, :, k] = sample - position
+            count = sample - position
+            counts[k] = count
+            pattern = pattern_index(position, count)
             position = sample
-            ones = new_bits.sum(-1)
-            code[:, k] = ones[:, 0] - ones[:, 1]
+            new_ones = np.take(PATTERN_ONES, pattern, out=ones_record[k])
 
-            self.advance(z, rng, thermal_rms if drawing else None, half_cos, half_sin)
+            self.advance(z, stepped, rise_noise, half_cos, half_sin)
 
             # falling edge: retimed bits to the RDAC and CDAC
-            old_inputs = z[:, STATES:].copy()
-            z[:, [DAC_P, DAC_N]] = self.dac_level(new_bits)
-            jump = self.cdac_jump(bits.sum(-1), ones)
-            bits = new_bits
             if drawing:
-                late = jitter * rng.standard_normal((lanes, 1))
-                z[:, :STATES] += late * self.late_update_rates(old_inputs, z, jump)
+                old_inputs = z[timed, STATES:]
+            z[:, DAC] = np.take(levels, rows + pattern)
+            self.cdac_charge(ones, new_ones, jump)
+            ones = new_ones
+            if drawing:
+                late_rates = timed_lanes.late_update_rates(old_inputs, z[timed], jump[timed])
+                z[timed, :STATES] += update_late[timed] * late_rates
             z[:, :STATES] += jump
 
-            self.advance(z, rng, thermal_rms if drawing else None, half_cos, half_sin)
-        return Record(code, count)
+            self.advance(z, stepped, fall_noise, half_cos, half_sin)
+
+        code = ones_record[:, :, 0].astype(np.int16) - ones_record[:, :, 1]
+        return Record(np.ascontiguousarray(code.T), np.ascontiguousarray(counts.transpose(1, 2, 0)))
 
     def late_update_rates(self, old_inputs, z, jump):
         """Change of the state per second of delay of a DAC update.
@@ -251,28 +326,47 @@ class Loop:
         new_inputs = z[:, STATES:].copy()
         old_inputs = old_inputs.copy()
         for inputs in (old_inputs, new_inputs):
-            dac = inputs[:, [DAC_P - STATES, DAC_N - STATES]]
-            inputs[:, GM3 - STATES] = self.gm_scale * self.params.gm3_a_per_v3 * self.differential(
-                z[:, SIN], dac, z[:, NOISE]) ** 3
+            dac = inputs[:, DAC_P - STATES:DAC_N - STATES + 1]
+            inputs[:, GM3 - STATES] = self.gm3 * self.differential(z[:, SIN], dac, z[:, NOISE]) ** 3
         return (np.einsum("lij,lj->li", self.rates[:, :, STATES:], old_inputs - new_inputs)
                 - np.einsum("lij,lj->li", self.rates[:, :, :STATES], jump))
 
-    def advance(self, z, rng, thermal_rms, half_cos, half_sin):
+    def advance(self, z, stepped, noise, half_cos, half_sin):
         """Half a clock in sub-steps, the gm3 current and VCO residuals held over each.
 
         Both are taken at the sub-step's middle. The sine is rotated there exactly, and the
         delayed VCO inputs are predicted there by the linear part with the last residuals.
+        noise holds the thermal noise of each sub-step, or is None in a quiet run.
         """
-        lanes = len(self.lanes)
-        for _ in range(self.substeps):
-            if thermal_rms is not None:
-                z[:, NOISE] = thermal_rms * rng.standard_normal(lanes)
+        column = z[:, :, None]
+        for substep in range(self.substeps):
+            if noise is not None:
+                z[:, NOISE] = noise[substep]
             sine = z[:, SIN] * half_cos + z[:, COS] * half_sin
-            vd = self.differential(sine, z[:, [DAC_P, DAC_N]], z[:, NOISE])
-            z[:, GM3] = self.gm_scale * self.params.gm3_a_per_v3 * vd ** 3
-            middle = np.matmul(self.to_middle, z[:, :, None])[:, :, 0]
-            z[:, [RES_P, RES_N]] = self.residual(middle)
-            z[:, :STATES] = np.matmul(self.step, z[:, :, None])[:, :, 0]
+            vd = self.differential(sine, z[:, DAC], z[:, NOISE])
+            np.multiply(self.gm3, vd ** 3, out=z[:, GM3])
+            middle = np.matmul(self.to_middle, column)[:, :, 0]
+            self.residual(middle, out=z[:, RESIDUAL])
+            np.matmul(self.step, column, out=stepped)
+            z[:, :STATES] = stepped[:, :, 0]
+
+
+def clock_draws(rng, walk_rms, jitter, thermal_rms, substeps, block=DRAW_BLOCK):
+    """Scaled normal draws of each clock, taken from rng a block of clocks at a time.
+
+    A clock draws, in this order: the rings' phase walks (lanes, 2), the sampling jitter, the
+    thermal noise of each rising-half sub-step, the update jitter and the thermal noise of each
+    falling-half sub-step. Drawing a block at once gives exactly the numbers of one call each.
+    """
+    lanes = len(thermal_rms)
+    while True:
+        normal = rng.standard_normal((block, 4 + 2 * substeps, lanes))
+        walk = walk_rms * normal[:, :2].reshape(block, lanes, 2)
+        sample_late = jitter * normal[:, 2].reshape(block, lanes, 1)
+        rise_noise = thermal_rms * normal[:, 3:3 + substeps]
+        update_late = jitter * normal[:, 3 + substeps].reshape(block, lanes, 1)
+        fall_noise = thermal_rms * normal[:, 4 + substeps:]
+        yield from zip(walk, sample_late, rise_noise, update_late, fall_noise)
 
 
 def simulate(params, lanes, clocks, noise=True, substeps=SUBSTEPS, seed=NOISE_SEED):

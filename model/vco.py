@@ -26,17 +26,32 @@ class Curves:
         self.slope_low = self.horner(slopes, self.u_low)
         self.slope_high = self.horner(slopes, self.u_high)
 
+    def for_lanes(self, lanes):
+        """A copy with every coefficient and limit repeated over lanes rows of (P, N).
+
+        A (P, N) pair that broadcasts along a (lanes, 2) array makes numpy loop row by row, which
+        costs several times more than arrays of the full shape, so the clock loop takes this copy.
+        """
+        copy = Curves.__new__(Curves)
+        for name, value in vars(self).items():
+            setattr(copy, name, np.broadcast_to(value[..., None, :], value.shape[:-1] + (lanes, 2)).copy())
+        return copy
+
     @staticmethod
     def horner(coefficients, u):
-        value = np.zeros_like(u) + coefficients[-1]
-        for c in coefficients[-2::-1]:
-            value = value * u + c
+        value = coefficients[-1] * u
+        value += coefficients[-2]
+        for c in coefficients[-3::-1]:
+            value *= u
+            value += c
         return value
 
     def frequency(self, u, clip=True):
-        inside = np.clip(u, self.u_low, self.u_high)
+        inside = np.minimum(np.maximum(u, self.u_low), self.u_high)
         f = self.horner(self.coefficients, inside)
-        f = f + np.where(u > self.u_high, self.slope_high, self.slope_low) * (u - inside)
+        outside = u - inside
+        if np.count_nonzero(outside):
+            f += np.where(u > self.u_high, self.slope_high, self.slope_low) * outside
         return np.maximum(f, 0.0) if clip else f
 
 

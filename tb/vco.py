@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """VCO transfer bench: tb/vco.sp with the 27 C trim code of the corner's process or its own."""
+import argparse
 import os
 import sys
 
@@ -71,8 +72,45 @@ def with_settings(text, settings):
     return "\n".join(lines) + "\n"
 
 
-def run(workdir, root, header, netlist, vdd, process, code=None, settings=None):
-    """VCO figures at code (or the process's code). settings (option, step cap) replaces the deck's."""
+QUANTIZER = "cells/quantizer.spice"
+LOADS_START = "* quantizer loads"
+LOADS_END = "* saved nodes"
+
+# In the loop the rings drive the quantizers, clocked at 100 MHz. The D outputs go to the DACs,
+# which do not load the rings, so they are left open.
+QUANTIZERS = """\
+* quantizers, clocked at 100 MHz through an edge as sharp as the ctrl cell's buffer gives
+vclk clkx 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+rclk clkx clk 50
+cclk clk 0 80f
+xqp vdd 0 clk en enb pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14
++ dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13 dp14 quantizer
+xqn vdd 0 clk en enb pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14
++ dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 quantizer
+"""
+
+
+def with_quantizers(text, quantizer):
+    """text with its gate loads on the phases swapped for the quantizer cell on each ring."""
+    start, end = text.find(LOADS_START), text.find(LOADS_END)
+    if start < 0 or end < start:
+        raise SpiceError("the vco deck has no quantizer loads section before its saved nodes")
+    if ".subckt quantizer " not in quantizer.lower():
+        raise SpiceError("the quantizer text holds no quantizer subcircuit")
+    return text[:start] + quantizer.rstrip() + "\n\n" + QUANTIZERS + "\n" + text[end:]
+
+
+def read_quantizer(root):
+    try:
+        with open(os.path.join(root, QUANTIZER)) as handle:
+            return handle.read()
+    except OSError as missing:
+        raise SpiceError(f"cannot read {QUANTIZER}: {missing}")
+
+
+def run(workdir, root, header, netlist, vdd, process, code=None, settings=None, quantizers=False):
+    """VCO figures at code (or the process's code). settings (option, step cap) replaces the
+    deck's, and quantizers puts the quantizer cells on the phases in place of gate loads."""
     if code is None:
         code = process_code(process)
 
@@ -81,7 +119,18 @@ def run(workdir, root, header, netlist, vdd, process, code=None, settings=None):
     if os.path.exists(table):
         os.remove(table)
 
-    edit = None if settings is None else (lambda text: with_settings(text, settings))
+    edits = []
+    if settings is not None:
+        edits.append(lambda text: with_settings(text, settings))
+    if quantizers:
+        quantizer = read_quantizer(root)
+        edits.append(lambda text: with_quantizers(text, quantizer))
+
+    def edit(text):
+        for change in edits:
+            text = change(text)
+        return text
+
     spice_run.simulate(DECK, "vco", workdir, root, header, netlist, {"code": code}, edit)
     results = vco_post.measure(workdir, vdd)
     if results["trim_code"] != code:
@@ -89,7 +138,11 @@ def run(workdir, root, header, netlist, vdd, process, code=None, settings=None):
     return results
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="VCO transfer bench")
+    parser.add_argument("--quantizers", action="store_true",
+                        help="the quantizer cells on the phases, clocked at 100 MHz, in place of gate loads")
+    options = parser.parse_args(argv)
     try:
         workdir, header, netlist, vdd = spice_run.environment()
         process = os.environ.get("SIGNOFF_PROCESS")
@@ -100,7 +153,8 @@ def main():
         print(f"vco: {missing}", file=sys.stderr)
         return 2
     try:
-        results = run(workdir, os.getcwd(), header, netlist, vdd, process, code)
+        results = run(workdir, os.getcwd(), header, netlist, vdd, process, code,
+                      quantizers=options.quantizers)
     except (SpiceError, MeasureError) as failure:
         print(f"vco: {failure}", file=sys.stderr)
         return 1

@@ -95,10 +95,11 @@ xln14 vdd 0 pn14 phase_load
 
 * control
 * The third harmonic is a 0.5 % bend in f_P - f_N, and with the default reltol and a 100 ps
-* step it moved by up to 3.5 dB against tighter runs, so both are tightened here. f0, Kv, reach
-* and the saturated frequency hardly move (doc/vco_bench.md).
-.option method=gear klu bypass=1 reltol=1e-5
-.tran 50p 1540n 0 10p
+* step it moved by up to 3.5 dB against tighter runs, so both are tightened here. A reltol of
+* 3e-5 with a 20 ps cap reads it within 0.2 dB of 1e-5 with 10 ps at half the iterations; f0,
+* Kv, reach and the saturated frequency hardly move (doc/vco_bench.md).
+.option method=gear klu bypass=1 reltol=3e-5
+.tran 50p 1540n 0 20p
 
 .control
 run

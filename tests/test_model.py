@@ -329,3 +329,82 @@ def test_quiet_lanes_of_a_batch_match_a_quiet_run(design):
     assert batch["gm_margin"] == 1.4
     assert batch["lanes"] == 2 + 3 + 3 + 3
     assert batch["sndr_mismatch_worst_db"] <= batch["sndr_mismatch_median_db"]
+
+
+# tables and draws of the clock loop
+
+def test_bit_pattern_table_matches_phase_bits():
+    rng = np.random.default_rng(3)
+    position = rng.integers(0, 100000, 2000).astype(float)
+    count = np.concatenate([rng.integers(-40, 70, 1000), np.arange(-30, 970) % 31]).astype(float)
+    pattern = loop.pattern_index(position, count)
+    assert np.array_equal(loop.PATTERNS[pattern], loop.phase_bits(position, position + count))
+    assert np.array_equal(loop.PATTERN_ONES[pattern], loop.phase_bits(position, position + count).sum(-1))
+    # seven edges from position 14 toggle stages 0 to 6; minus one edge toggles stage 14 back
+    assert list(np.flatnonzero(loop.PATTERNS[loop.pattern_index(14.0, 7.0)])) == [0, 1, 2, 3, 4, 5, 6]
+    assert list(np.flatnonzero(loop.PATTERNS[loop.pattern_index(15.0, -1.0)])) == [0]
+
+
+def test_wrapped_equals_mod_on_whole_numbers():
+    x = np.array([-61.0, -31.0, -30.0, -1.0, 0.0, 1.0, 29.0, 30.0, 31.0, 459.0, 987654.0])
+    assert np.array_equal(loop.wrapped(x, 30), x % 30)
+    assert np.array_equal(loop.wrapped(x, 15), x % 15)
+
+
+def test_block_draws_equal_draws_clock_by_clock():
+    lanes, substeps, clocks = 3, 2, 7
+    walk_rms, jitter = np.array([[1.0], [2.0], [0.0]]), np.array([[1e-12], [0.0], [3e-12]])
+    thermal_rms = np.array([0.5, 0.0, 4.0])
+    draws = loop.clock_draws(np.random.default_rng(9), walk_rms, jitter, thermal_rms, substeps, block=3)
+    rng = np.random.default_rng(9)
+    for _ in range(clocks):
+        expected = [walk_rms * rng.standard_normal((lanes, 2)), jitter * rng.standard_normal((lanes, 1)),
+                    [thermal_rms * rng.standard_normal(lanes) for _ in range(substeps)],
+                    jitter * rng.standard_normal((lanes, 1)),
+                    [thermal_rms * rng.standard_normal(lanes) for _ in range(substeps)]]
+        for got, want in zip(next(draws), expected):
+            assert np.array_equal(got, np.array(want))
+
+
+def test_lane_curves_give_the_pair_curves_exactly(design):
+    slower = params.VcoTable(design.vco_n.u_v, tuple(0.9 * f for f in design.vco_n.f_hz))
+    curves = vco.Curves([design.vco_p, slower])
+    u = np.array([[-0.5, 0.02], [0.02, -0.5], [0.1, 0.6], [0.6, 0.1], [-0.03, 0.25]])
+    lanes = curves.for_lanes(len(u))
+    assert lanes.coefficients.shape == (vco.ORDER + 1, len(u), 2)
+    for clip in (True, False):
+        assert np.array_equal(lanes.frequency(u, clip), curves.frequency(u, clip))
+    # below the table the end slope runs on past zero, and the clipped curve stops there
+    assert lanes.frequency(u, clip=False)[0, 0] < 0
+    assert lanes.frequency(u)[0, 0] == 0
+    assert lanes.frequency(u)[3, 1] == pytest.approx(0.9 * lanes.frequency(u)[2, 0], rel=1e-6)
+
+
+def test_dac_table_holds_the_level_of_every_pattern(design):
+    model = loop.Loop(design.replace(ru_sigma=0.01), [loop.Lane(0, 0, 1), loop.Lane(0, 0, 2)])
+    table = model.dac_table()
+    for pattern in (0, 38, 449):
+        bits = np.broadcast_to(loop.PATTERNS[pattern], (2, 2, 15))
+        assert np.array_equal(table[:, :, pattern], model.dac_level(bits))
+    assert not np.array_equal(table[0], table[1])
+
+
+def test_late_update_of_some_lanes_equals_their_rows(design):
+    model = loop.Loop(design, [loop.Lane(331e3, 0.7, seed) for seed in (1, 2, 3)])
+    before = np.zeros((3, 2, 15), dtype=np.int8)
+    before[:, :, :7] = 1
+    after = before.copy()
+    after[:, 0, 7:10] = 1
+    z = np.zeros((3, loop.SIZE))
+    z[:, loop.ONE] = 1.0
+    z[:, loop.SIN] = [0.2, -0.5, 0.9]
+    z[:, loop.DAC] = model.dac_level(before)
+    old_inputs = z[:, loop.STATES:].copy()
+    z[:, loop.DAC] = model.dac_level(after)
+    jump = model.cdac_jump(before.sum(-1), after.sum(-1))
+
+    full = model.late_update_rates(old_inputs, z, jump)
+    index = np.array([2, 0])
+    part = model.lanes_of(index).late_update_rates(old_inputs[index], z[index], jump[index])
+    assert np.array_equal(part, full[index])
+    assert not np.array_equal(full[0], full[2])

@@ -176,7 +176,8 @@ def test_with_settings_swaps_option_and_step_cap():
     text = vco.with_settings(deck(), vco.LOOSE)
     lines = text.splitlines()
     assert vco.LOOSE[0] in lines
-    assert not any("reltol=1e-5" in line for line in lines)
+    own = [line for line in deck().splitlines() if line.startswith(".option")][0]
+    assert own not in lines
     assert len(lines) == len(deck().splitlines())
     # the stop time stays the deck's own
     assert tran_line(text) == tran_line(deck())[:4] + [vco.LOOSE[1]]
@@ -207,3 +208,29 @@ def test_run_with_loose_settings(tmp_path, tables, monkeypatch):
 def test_bench_prints_its_cpu(tmp_path, tables):
     run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n")
     assert len(spice_run.read_figures(run.stdout, ["cpu_s"])) == 1
+
+
+# quantizers on the phases
+
+def test_with_quantizers_swaps_the_gate_loads():
+    text = vco.with_quantizers(deck(), vco.read_quantizer(ROOT))
+    assert "phase_load" in deck()
+    assert "phase_load" not in text
+    assert ".subckt quantizer " in text
+    assert [line.split()[0] for line in text.splitlines() if line.startswith("xq")] == ["xqp", "xqn"]
+    # each ring's phases in order on its own quantizer
+    assert "xqp vdd 0 clk en enb pp0 pp1 " in text and "xqn vdd 0 clk en enb pn0 pn1 " in text
+    # the rest of the deck is kept
+    assert text.split(vco.LOADS_END)[1] == deck().split(vco.LOADS_END)[1]
+    start = deck().index(vco.LOADS_START)
+    assert text[:start] == deck()[:start]
+
+
+def test_with_quantizers_needs_the_loads_section_and_the_cell():
+    without_section = deck().replace(vco.LOADS_START, "* loads")
+    with pytest.raises(spice_run.SpiceError):
+        vco.with_quantizers(without_section, vco.read_quantizer(ROOT))
+    with pytest.raises(spice_run.SpiceError):
+        vco.with_quantizers(deck(), "* no cell here\n")
+    with pytest.raises(spice_run.SpiceError):
+        vco.read_quantizer(os.path.join(ROOT, "nonexistent"))

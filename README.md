@@ -69,9 +69,10 @@ The model's figures come from the model bench, whose parameters are measured at 
 from block runs of the extracted frontend, the CDAC, the RDAC with the kit's mismatch, .noise
 and the vco deck (doc/model.md). The model now places the odd ring edge of each pair where the
 vco deck measures it, and draws each seed's VCO f0 and Kv offsets from the 12.4 % and 3.8 %
-sigma that 30 mismatch samples give for VCO P against VCO N. Its VCO curves are still the bare
-ring's: the curve with the quantizer's flip-flops on the phases has only been run at loose
-settings (doc/vco_loop.md).
+sigma that 30 mismatch samples give for VCO P against VCO N. Its VCO curves are the bare
+ring's, because the ring with the quantizer cells on its phases, clocked at 100 MHz, gives the
+same curve within 0.1 % and the same third harmonic within 0.2 dB at tt and ff_hot
+(doc/vco_loop.md).
 
 At ff_hot the model falls below the 65 dB that the plan asks as margin. The SNDR row reads
 66.3 dB, and the worst of the 100 mismatch seeds 63.6 dB, 1.4 dB short of 65. The VCOs' bend
@@ -134,12 +135,13 @@ rest on a fresh machine:
 | Command | What it does |
 | --- | --- |
 | `make` | installs the Python packages, builds the sequencer and the frontend GDS, and runs the whole loop at tt with vin = +0.5, printing its figures |
-| `make test` | installs the Python packages, runs the Python tests, builds the sequencer and the frontend GDS, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | installs the Python packages, builds the sequencer and the frontend GDS, runs `signoff run` on each configuration in `signoff/` with the Python tests beside it, prints their log and `signoff/pending`, and fails unless both pass |
 
 Other targets, outside CI: `make layout` (build/gds/frontend.gds from layout/frontend.tcl),
 `make layout-png`, `make flow` (the sequencer through the stock OpenROAD flow alone),
-`make spectrum` (the whole loop for 1,024 clocks with a tone, about 90 minutes on one core, and
-the model on the same record), `make trim-release`, `make trim-curve`, `make datasheet` (the
+`make spectrum` (the whole loop for 1,024 clocks with a tone, two to four hours on one core, and
+the model on the same record), `make vco-loop` (the vco deck with the quantizers on the phases),
+`make trim-release`, `make trim-curve`, `make datasheet` (the
 results tables and plots of doc/datasheet.md from a signoff run), `make loop-extremes`,
 `make mismatch`, `make crossed` and `make vco-drift`.
 

@@ -215,3 +215,16 @@ went in. Blocks are in the order of the signal path.
   power-down by XMOB's 1.8 uA alone, so PS settled only near 500 ns and the first levels of the
   vco bench read Kv of the two VCOs 3.7 % apart with no mismatch. Less gate on PS or more
   current in XMOB is needed before the next attempt.
+- **A landing past the CI limit.** The CI of the model landing's follow-up ran its spec group in
+  6,160 s on a slow day, and the fault group, which reruns the model bench at three corners for
+  each model fault, took it past 7,200 s, so nothing landed. The vco deck, which runs fifteen
+  times in a CI run, now runs at half its iterations, and the tests run beside signoff
+  (doc/loop_timing.md).
+- **Cheap vco settings that flattered the bend.** With the vco deck's step cap at 50 to 200 ps
+  the third harmonic at ff_hot read up to 0.8 dB better than at 10 ps, where the row has 0.5 dB
+  of margin. The step cap sets the cost, so the deck keeps a 20 ps cap and takes reltol 3e-5,
+  which reads within 0.2 dB of the tight deck (doc/vco_bench.md).
+- **A charge tolerance that broke the loop deck.** chgtol at ten times its default took the
+  loop slice's timepoints to a third but its iterations only to 0.8, read f0 4.8 % low and
+  doubled the code rms, as the TSPC flip-flops missed ring edges. The loop deck keeps the
+  default (doc/loop_timing.md).

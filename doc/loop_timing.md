@@ -61,6 +61,21 @@ by side and its own code window, gave the same picture:
 | gear, reltol 1e-4, 1 ns step | 25.69 | 5.250 | 0.661 | 64,405 | 222,825 | 2,196 |
 | gear, reltol 1e-4, 50 ps step | 25.62 | 5.292 | 0.676 | 65,606 | 222,867 | 2,169 |
 
+Two more tolerances were tried on the present cells (third-cut VCO, drawn frontend) on the same
+slice, written by `signoff sim signoff/norsigma.toml loop --corner tt --at vin=0.5 --at
+tstop=0.75u --samples 0 -j 1` and run with only the `.option` line edited, four runs side by side
+beside helpers' jobs:
+
+| Settings | f0 (MHz) | code mean | code rms | timepoints | rejected | iterations | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| loop deck (reltol 1.5e-3) | 25.652 | 5.292 | 0.978 | 11,998 | 3,779 | 56,657 | 480 |
+| same, vntol 1e-5 | 25.580 | 5.333 | 0.986 | 12,001 | 3,780 | 55,597 | 481 |
+| same, chgtol 1e-13 | 24.420 | 5.417 | 2.120 | 4,307 | 1,288 | 45,769 | 388 |
+
+A larger vntol changes nothing, and a charge tolerance ten times the default takes a third of
+the timepoints but ten Newton iterations each, moves f0 by 4.8 % and doubles the code rms, as a
+looser trtol does (below). Neither was taken, so the loop deck's cost stays where it is.
+
 ## The event-driven sequencer and the truncation tolerance
 
 The loop deck runs the sequencer through d_cosim with its two bridges. When a deck holds any

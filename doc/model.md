@@ -46,10 +46,17 @@ at the 331 kHz tone (tests/test_model.py repeats the check on a short record).
 | Cu | charge into a held output when one CDAC bit rises |
 | Rin, Ru, unit spread | operating point of 100 RDAC units and one input resistor with the kit's mismatch switched on |
 | thermal noise | tb/noise.sp (.noise, 1 kHz to 1 MHz, flicker included), taken as a flat density |
-| VCO curves, V-to-F delay, edge spacing | tb/vco.sp at the trim code: each ring's frequency at every drive level where it runs, the step delay, and the odd edge's place within an edge pair at zero input |
+| VCO curves, V-to-F delay, edge spacing | tb/vco.sp at the trim code: each ring's frequency at every drive level where it runs, the step delay, and the odd edge's place within an edge pair at zero input, with gate loads on the phases (see below) |
 | VCO f0 and Kv spread | 12.4 % and 3.8 % sigma of VCO P against VCO N over 30 mismatch samples at tt (`make mismatch`, doc/mismatch.md), typed into tb/model_bench.py; each VCO draws its own offset at that sigma over the square root of 2 |
 | phase noise | an estimate from the ring's power by the ring-oscillator expression of Hajimiri, Limotyrakis and Lee (Jitter and phase noise in ring oscillators, section on design trade-offs) |
 | clock jitter | 1 ps rms, an assumption for the clock source |
+
+The VCO curves come from the bare ring with the gate loads of one flip-flop input on each
+phase, not from the ring as the loop drives it. The vco deck with the quantizer cells on the
+phases, clocked at 100 MHz (`make vco-loop`, doc/vco_loop.md), gives the same f0, Kv, reach,
+saturated frequency and odd edge within 0.1 % and the same third harmonic within 0.2 dB at tt
+and ff_hot, at six times the cost, so the model bench runs the bare deck. Its delay is the least
+certain parameter: it moves by up to 20 % with the simulator settings (doc/vco_bench.md).
 
 The frontend is simulated as its extracted netlist. Its OP and ON nodes are labelled in the
 layout, so the bench adds them to the subcircuit's pins in a copy of the netlist. The VCO inputs
@@ -65,6 +72,15 @@ kept quiet in a noisy run, and the quiet lanes give exactly what a quiet run of 
 (tests/test_model.py). The time goes into the clock loop, not the lanes, so the batch costs
 437 s of CPU on the nominal parameters against 388 s for the two tone and 100 seed lanes alone
 (`python3 -m model tests/cases/model_params_nominal.json`, on a loaded host).
+
+The clock loop draws its random numbers 256 clocks at a time in the order that clock-by-clock
+draws take them, looks the sampled bits and their DAC levels up in a table of the 450 patterns
+that a last position and a count can give, and works on views of the state in place of copies.
+On the parameters of the CI run of 4a86e87 at the three corners it prints every figure exactly
+as before, in 150 to 200 s of CPU a corner against 265 to 330 s (`/usr/bin/time python3 -m
+model FILE`, one core, four to eight jobs beside it; the ratio moved between 1.4 and 2.2 with the
+load). The cube of the Gm's input stays `vd ** 3`, because `vd * vd * vd` rounds differently
+and changes codes.
 
 ## The two tones
 

@@ -108,3 +108,36 @@ the CI run of commit 4a86e87 it read a third harmonic of -80.9 dB against -68.6 
 levels, f0, Kv, reach and the saturated frequency as before (117.5 MHz/V, 14.18 edges,
 53.33 MHz) and a delay of 2.35 ns as before. That corner's bend is so small that the odd fit
 of f_P - f_N reads it with little precision, and both figures lie far inside the row.
+
+## Cheaper settings for the third harmonic
+
+The step cap, not reltol, sets the cost of the tight deck: at 10 ps every run takes exactly
+1,540 ns / 10 ps = 154,000 timepoints, and at 20 ps 77,000. Each run below was `signoff sim
+signoff/norsigma.toml vco --corner C --samples 0 -j 1` on a copy of commit 83d447e with only the
+`.option` and `.tran` lines of tb/vco.sp edited (and `rusage traniter tranpoints` added), third-cut
+cell, schematic, codes 14 and 7, six to eight runs side by side. The first row repeats the CI run
+of commit 4a86e87 exactly.
+
+| Settings | tt h3 (dB) | tt delay (ns) | tt iterations | ff_hot h3 (dB) | ff_hot delay (ns) | ff_hot iterations |
+| --- | --- | --- | --- | --- | --- | --- |
+| gear, reltol 1e-5, 10 ps (the deck until now) | -52.26 | 2.71 | 469,471 | -45.50 (CI) | 2.91 (CI) | |
+| gear, reltol 1e-5, 20 ps | -51.96 | 2.52 | 259,145 | -45.57 | 3.82 | 252,929 |
+| gear, reltol 1e-5, 50 ps | -51.48 | 2.46 | 215,885 | -46.04 | 3.68 | 194,111 |
+| gear, reltol 1e-5, 100 ps | -51.98 | 2.74 | 219,106 | -46.30 | 3.26 | 207,101 |
+| gear, reltol 1e-5, 200 ps | -51.52 | 2.65 | 232,450 | | | |
+| trap, reltol 1e-5, 20 ps | -51.98 | 2.56 | 249,615 | -45.64 | 3.38 | 244,688 |
+| trap, reltol 1e-5, 50 ps | -51.79 | 2.47 | 162,635 | -45.70 | 2.79 | 151,939 |
+| **taken: gear, reltol 3e-5, 20 ps** | -52.09 | 2.60 | 246,108 | -45.58 | 2.94 | 241,177 |
+
+f0, Kv, reach, the saturated frequency and the odd edge's position agree within 0.1 % (0.0005 for
+the odd edge) in every row. The third harmonic does not. Above a 20 ps cap it scatters by up to
+0.8 dB, and at ff_hot, where the row has 0.5 dB of margin, the loose runs read better than the
+tight one, which would hide a miss. The deck now runs gear at reltol 3e-5 with a 20 ps cap: 0.17 dB
+worse at tt and 0.08 dB better at ff_hot than the tight deck, for 52 % of its iterations. The
+V-to-F delay is the figure that moves most between settings (2.46 to 3.82 ns), because it is read
+from the small settling tail of PB and NB. The chosen settings give it within 4 % of the tight
+deck at both corners, and the model takes it from this run. At ss_cold the taken settings read
+-83.7 dB (-80.9 in the CI run of 4a86e87), f0, Kv, reach, the saturated frequency and the odd
+edge within 0.1 %, in 241,208 iterations, but a delay of 2.84 ns against 2.35 ns. Smoothing PB
+and NB over 1 to 4 ns before the 63 % crossing (tried on the tables above, not taken) does not
+bring the settings together either, so the delay stays known to about 20 %.

@@ -42,55 +42,50 @@ mismatch attempt does not touch the ring stages, and its tt figure agrees. Its f
 differently there. The third cut's own figures are printed by the vco and model benches at
 every corner (README).
 
-## Sampling flip-flops on every phase
+## The quantizers on the phases
 
-The loaded deck is the vco bench deck with each phase driving a real qdff (the S flip-flop of
-`cells/quantizer.spice`), whose output carries the gate load of the P flip-flop's input. The
-clock comes from a 100 MHz source with 100 ps edges through 300 Ohm and three inverters sized as
-the quantizer's clock path (the enable NAND is left out). A parameter `clk_amp` scales the
-source, so 0 holds every flip-flop with CK low (not run yet). The deck, its generator and its
-runner were written in a scratch folder and are not in the repository yet, so the figures below
-cannot be rerun from it. They are kept as a record of what the runs showed, and the deck will
-come into tb/ as a parameter of tb/vco.sp before any row or model parameter rests on it.
+`python3 tb/vco.py --quantizers` runs the vco deck with the gate loads on the phases swapped for
+the quantizer cell itself on each ring (`cells/quantizer.spice`, with its clock gate, drivers,
+sampling and retiming flip-flops, XORs and latches), clocked at 100 MHz by a pulse with 100 ps
+edges through 50 Ohm and 80 fF, as the ctrl cell's buffer drives the core's clock net. The D
+outputs are left open, because the DACs they drive do not load the rings. Everything else is the
+vco deck, at its own settings (gear, reltol 3e-5, 20 ps). `make vco-loop` runs it at the three
+corners through `tb/vco_loop/vco_loop.toml`. The quantizers bring about 980 devices, so a run
+costs about six times the bare deck (2,590 to 2,700 s of CPU here, beside six other jobs) and it
+stays outside CI.
 
-At the vco bench's own settings (gear, reltol 1e-5, 10 ps) the loaded run passed signoff's
-30-minute limit for a command bench at tt and gave no figure (the bare deck takes about 24
-minutes on the same machine). Both decks were then run with only their `.option` and `.tran`
-lines changed to the agree bench's settings (gear, default reltol, 100 ps step, `LOOSE` in
-`tb/vco.py`), through plain `ngspice -b` on the decks that signoff had expanded, and measured
-with `tb/vco_post.py`. The bare deck took 2.4 minutes and the loaded one 8.8.
+The runs were `signoff sim tb/vco_loop/vco_loop.toml vco --corner C --samples 0 -j 1` on the
+third-cut cells, schematic, at the 27 C codes 14, 23 and 7. The bare ring is the vco bench at
+the same settings (`signoff sim signoff/norsigma.toml vco --corner C --samples 0 -j 1`, the runs
+behind the last row of the settings table in doc/vco_bench.md).
 
-| Figure | Gate loads, tight | Gate loads, loose | Flip-flops at 100 MHz, loose | Limit |
-| --- | --- | --- | --- | --- |
-| f0 (MHz), P and N | 24.94 / 24.89 | 24.97 / 24.92 | 24.91 / 24.92 | |
-| Kv from +/-60 mV (MHz/V), P and N | 140.9 / 140.9 | 140.4 / 140.1 | 140.3 / 140.5 | 100 to 200 |
-| Kv from +/-120 mV (MHz/V), P and N | 137.5 / 137.5 | 136.6 / 137.2 | 136.9 / 136.8 | |
-| f_P at -170 mV (MHz) | 0 | 0 | 3.08 | |
-| reach (edges) | 15.0 | 15.0 | 14.34 | at least 12 |
-| saturated frequency (MHz) | 65.06 | 64.32 | 64.57 | at most 66 |
-| third harmonic (dB) | -50.41 | -50.27 | -55.71 | at most -45 |
-| V-to-F delay (ns) | 2.99 | 3.30 | 2.98 | |
-| odd_edge_fraction | 0.291 | 0.289 | 0.290 | |
+| Figure | tt, bare | tt, quantizers | ss_cold, bare | ss_cold, quantizers | ff_hot, bare | ff_hot, quantizers |
+| --- | --- | --- | --- | --- | --- | --- |
+| f0 of VCO P (MHz) | 24.788 | 24.793 | 22.209 | 22.206 | 24.002 | 24.004 |
+| Kv (MHz/V) | 131.68 | 131.76 | 117.51 | 117.60 | 110.25 | 110.29 |
+| third harmonic (dB) | -52.09 | -51.93 | -83.67 | -77.64 | -45.58 | -45.62 |
+| reach (edges) | 15.0 | 15.0 | 14.19 | 14.19 | 14.88 | 14.88 |
+| saturated frequency (MHz) | 62.38 | 62.43 | 53.33 | 53.39 | 58.38 | 58.41 |
+| odd_edge_fraction | 0.2880 | 0.2881 | 0.3171 | 0.3167 | 0.1804 | 0.1815 |
+| V-to-F delay (ns) | 2.60 | 3.31 | 2.84 | 2.83 | 2.94 | 3.43 |
 
-Every column is the mismatch attempt 1 cell (doc/attempts/vco_mismatch.md) at tt, code 14, on
-the schematic. The ring stages and their loads are the third cut's. Kv is given from the +/-60
-and +/-120 mV levels because the +/-30 mV levels, which the bench's own Kv uses, fall while that
-cell's PS is still settling.
+The quantizers move f0, Kv, the reach and the saturated frequency by 0.1 % at most, the odd edge
+by 0.001, and the third harmonic by 0.2 dB at tt and ff_hot. At ss_cold the bend is so small
+that the odd fit reads it to a few dB only (doc/vco_bench.md). The delay differs by up to 0.7 ns,
+within the scatter that the same figure shows between simulator settings on the bare deck
+(2.46 to 3.82 ns at ff_hot), so these runs do not resolve it.
 
-Over the -3 dBFS swing (about +/-90 mV on each VCO) the flip-flops move f0 and Kv by 0.4 % at
-most and leave the odd edge where it was. Near the stop the clocked flip-flops keep the slow
-ring running (3 MHz at -170 mV, where the bare ring stops), which lowers the reach from 15.0 to
-14.3 edges. The third harmonic differs by 5.4 dB between the two loose runs, but at these
-settings the bench's third harmonic is known to move by several dB (doc/vco_bench.md), so this
-run does not decide it.
+An earlier run of a hand-made deck with the sampling flip-flops alone, at loose settings, on the
+mismatch attempt 1 cell (not in the repository), agreed with these figures on f0, Kv and the odd
+edge, and read the slowest ring running at 3 MHz where the bare ring stops (-170 mV). On the
+third cut at the present settings both the bare and the quantized ring stop at that level.
 
 ## Which run feeds the model
 
-The clocked run is the one that represents the loop. For f0, Kv, the delay and the odd edge it
-agrees with the bare ring within 0.4 %, so the model can keep taking its curves from the vco
-bench (tight settings, gate loads). The third harmonic with the flip-flops is still open: it
-needs the loaded deck at the tight settings with a time limit of about 90 minutes
-(`minutes` on the bench, three times the loaded time), at tt and ff_hot.
+The quantized run is the one that represents the loop, and it agrees with the bare ring within
+0.1 % on the curve and 0.2 dB on the bend at tt and ff_hot. The model therefore keeps taking its
+curves, its odd edge and its delay from the bare vco deck, which costs a sixth as much and runs
+in every model bench.
 
 ## The ring driven by the loop
 
