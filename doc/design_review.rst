@@ -314,8 +314,10 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        curve in a loop run, with tests, and the loop deck takes its reltol and step cap as
        parameters, so `make spectrum` runs tighter than the CI rows. The 4.6 us slices that
        choose the setting and the ff_hot spectrum at code 7 were started and stopped before
-       they ended (doc/loop_timing.md, doc/spectrum_gap.md). No transistor record at converged
-       settings exists, so the model's SNDR stands only beside the 65.4 dB record.
+       they ended (doc/loop_timing.md, doc/spectrum_gap.md). The ff_hot spectrum at code 7 was
+       started again at reltol 5e-4, a setting not yet checked by a slice, and was stopped unfinished by the work session's end. No
+       transistor record at converged settings exists, so the model's SNDR stands only beside
+       the 65.4 dB record.
      - ``make spectrum CORNER=ff_hot CODE=7``; signoff/pending (spectrum_gap)
    * - R2
      - The model had no VCO mismatch, while the f0 of VCO P against VCO N spreads 12.4 %
@@ -326,8 +328,10 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        own: 68.5 / 73.8 / 63.6 dB at tt / ss_cold / ff_hot in the CI run of 4a86e87. At ff_hot
        that is 1.4 dB short of the 65 dB margin, set by the VCO offset along the rings' bend
        (scripts/sndr_terms.py). One sizing attempt of the current-setting devices halved the spread (5.2 % sigma
-       over 15 samples) but ran 25 % fast at ff_hot and settled late, so the cell stays at the
-       third cut (doc/attempts/vco_mismatch.md).
+       over 15 samples) but ran 25 % fast at ff_hot and settled late. A second (a 1:1 offset
+       mirror at L = 1) gave 9.4 % sigma over 30 samples, moved the ff code to 6 and left the
+       ff_hot third harmonic at -45.01 dB, so the cell stays at the third cut
+       (doc/attempts/vco_mismatch.md). The CI run of 49f2c11 reads 68.2 / 70.1 / 63.7 dB.
      - model bench (sndr_mismatch); signoff/pending (vco_mismatch)
    * - R3
      - The ring's edges come at unequal spacing, while the model counted edges at equal
@@ -337,7 +341,11 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        the odd edge of every pair there (0.288 / 0.317 / 0.180), and the agree bench prints the
        code deviation of the model beside the transistors': 0.87 against 0.87, 0.60 against
        0.64 and 0.95 against 1.10 at tt / ss_cold / ff_hot in the CI run of 4a86e87, where the
-       landed model read 0.70, 0.53 and 0.75 (doc/vco_loop.md, doc/model.md).
+       landed model read 0.70, 0.53 and 0.75 (doc/vco_loop.md, doc/model.md). The vco deck with
+       the quantizer cells on the phases, clocked at 100 MHz (``make vco-loop``), reads the same
+       f0, Kv, reach, saturated frequency and odd edge within 0.1 % and the same third harmonic
+       within 0.2 dB at tt and ff_hot, so the model keeps the bare deck's curves. The ring
+       driven by a loop run's VP and VN has not been run.
      - vco and model benches at every corner; agree bench (loop_code_std, model_code_std)
    * - R4
      - CI took 3 h 17 min on a slow day and ended SIGNOFF FAIL on time-outs: the vco bench
@@ -350,12 +358,19 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        sees the slip at a fraction of the trim bench's cost. The model's figures come from one
        batched run of every lane. Every bench's minutes is three times its longest loaded time.
        A trim code changed partway through one loop run was tried and dropped
-       (doc/failures.md). The measured cut is in doc/loop_timing.md.
+       (doc/failures.md). The measured cut is in doc/loop_timing.md. That change did not land:
+       its spec group took 6,160 s on the landing machine and the fault group took it past
+       7,200 s. The vco deck, which runs fifteen times in a CI run, now runs at reltol 3e-5 with
+       a 20 ps cap (half its iterations, the third harmonic within 0.2 dB of the tight deck),
+       the model's clock loop runs about 1.8 times faster with equal figures, and the tests run
+       beside signoff. The clean-clone CI run of 49f2c11 spent 32.1 loop-run equivalents (42 to
+       45 % below the review's) and took 2 h 24 min on a slow day with other runs beside it,
+       still past 60 minutes and near the landing limit without them.
      - scripts/bench_cpu.py on the CI run; the CI time in the README
    * - R5
      - Doubling Gm used most of the loop's margin against its own gain: the counts reach 0
        and 15 near 1.8 times the present Gm at ff_hot.
      - The model bench prints gm_margin, the largest scale of Gm at which the SNDR run's tone
        keeps every count within 1 to 14, at every corner: 1.80 / 2.55 / 1.55 in the CI run of
-       4a86e87. Margin for SNDR is to come from the VCO's linearity, not from more Gm.
+       4a86e87, 1.85 / 2.50 / 1.55 in that of 49f2c11. Margin for SNDR is to come from the VCO's linearity, not from more Gm.
      - model bench (gm_margin) at every corner

@@ -117,6 +117,8 @@ def main():
     parser.add_argument("--vco", default=os.path.join(ROOT, "cells", "vco.spice"),
                         help="VCO netlist, for trying a variant cell without touching the product one")
     args = parser.parse_args()
+    # ngspice runs inside the work folder, so both paths must not be relative
+    args.workdir, args.vco = os.path.abspath(args.workdir), os.path.abspath(args.vco)
     os.makedirs(args.workdir, exist_ok=True)
     # the start-up settings that signoff gives its own runs
     with open(os.path.join(args.workdir, ".spiceinit"), "w") as handle:

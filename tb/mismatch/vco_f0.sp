@@ -73,7 +73,7 @@ xln14 vdd 0 pn14 phase_load
 * control
 * With the long offset mirror of mismatch attempt 1, PS settled last, within 1 mV by 500 ns.
 * Three periods from there fit before 750 ns down to about 15 MHz. Default tolerances with a
-* 100 ps step read f0 within 0.25 % of the vco bench's settings (gear, reltol 1e-5, 10 ps), as
+* 100 ps step read f0 within 0.25 % of gear at reltol 1e-5 with a 10 ps cap, as
 * doc/attempts/vco_mismatch.md records.
 .option klu bypass=1
 .tran 50p 750n 0 100p

@@ -20,10 +20,8 @@ settled.
 
 ## Results
 
-The table comes from the clean-clone run of `bash .ci/run` on commit 4a86e87 (the model with
-uneven ring edges and VCO mismatch, on the third-cut cells), whose spec group had ended every
-run but one when this was written. The overload figure at ff_hot, still running then, is given
-from the clean-clone run of commit c7dcf6f, because no cell has changed since. The frontend (Gm-C, followers and pi
+The table comes from the clean-clone run of `bash .ci/run` on commit 49f2c11 (the vco deck at
+reltol 3e-5 with a 20 ps cap, on the third-cut cells). The frontend (Gm-C, followers and pi
 network) is drawn and simulated as its extracted netlist (capacitance only) in every bench. The
 other cells are schematic transistors with estimated wire loads for the routes between them.
 Loop runs use code 16 and the sequencer in Icarus. The model and vco benches run at the 27 C
@@ -34,34 +32,37 @@ The datasheet (doc/datasheet.md) still gives the figures of the c7dcf6f run with
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Run |
 | --- | --- | --- | --- | --- | --- | --- |
-| SNDR in 1 MHz, -3 dBFS, lower of 331 kHz and 50 kHz (dB, model) | 62 min (68 stretch) | 70.3 | 74.7 | 66.3 | model | 4a86e87 |
-| worst SNDR over 100 seeds of RDAC and VCO mismatch, noise on (dB, model) | 62 min (own row) | 68.5 | 73.8 | 63.6 | model | 4a86e87 |
-| worst SQNR over 100 RDAC mismatch seeds (dB, model) | 62 min | 72.8 | 76.4 | 67.7 | model | 4a86e87 |
-| largest Gm scale with counts within 1 to 14 (model) | | 1.80 | 2.55 | 1.55 | model | 4a86e87 |
-| odd ring edge within an edge pair, zero input (vco deck) | | 0.288 | 0.317 | 0.180 | model | 4a86e87 |
-| mean code at +0.5 FS, model against transistors (% FS) | 2 | 0.31 | 0.94 | 0.63 | agree | 4a86e87 |
-| code deviation over 64 clocks at +0.5 FS, transistors and model | | 0.87, 0.87 | 0.64, 0.60 | 1.10, 0.95 | agree | 4a86e87 |
-| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.63, 0, 0.31 | 0.47, 0, 0.31 | 0, 0, 0.31 | loop | 4a86e87 |
-| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0 to 0.47 | | | loop | 4a86e87 |
-| PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop | 4a86e87 |
-| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 12 | 2, 9 | 6, 12 | loop | 4a86e87 |
-| VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.69 | 1.50 | loop | 4a86e87 |
-| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.31 | 0.78 | 0.63 (c7dcf6f; not ended in 4a86e87 at 09:29) | overload | 4a86e87 |
-| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown | 4a86e87 |
-| VCO frequency error after the production trim, released loop, 1.8 V, 27 C (%) | 3 | 0.83 (code 14) | 1.25 (code 23) | 0.83 (code 7) | trim | 4a86e87 |
-| production code less the table's code | 0 (own row) | 0 | 0 | 0 | trim | 4a86e87 |
-| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -52.3 | -80.9 | -45.5 | vco | 4a86e87 |
-| VCO count difference before 15 edges a clock | 12 min | 15.0 | 14.2 | 14.9 | vco | 4a86e87 |
-| VCO saturated frequency (MHz) | 66 max | 62.4 | 53.3 | 58.4 | vco | 4a86e87 |
-| VCO Kv and V-to-F delay with 80 ns sweep levels (MHz/V, ns) | | 132, 2.71 | 118, 2.35 | 110, 2.91 | vco | 4a86e87 |
-| CMFB phase margin, Tian probe (deg) | 60 min | 79.3 | 84.9 | 73.5 | cmfb | 4a86e87 |
-| Gm-C DC gain (dB) | 40 min | 52.2 | 51.4 | 50.6 | cmfb | 4a86e87 |
-| tail margin at 0.83 V input CM (mV) | 50 min | 101 | 116 | 51 | cmfb | 4a86e87 |
-| thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 76.6 | 77.2 | 75.9 | noise | 4a86e87 |
-| bias start-up, enable and supply ramp (ns) | 300 | 228 | 288 | 201 | startup | 4a86e87 |
-| quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer | 4a86e87 |
-| sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic | 4a86e87 |
-| routed sequencer: setup slack (slow), hold slack (fast), violations | 0, 0, 0 | 4.18 ns, 0.17 ns, 0 | | | flow | 4a86e87 |
+| SNDR in 1 MHz, -3 dBFS, lower of 331 kHz and 50 kHz (dB, model) | 62 min (68 stretch) | 70.4 | 74.3 | 66.2 | model | 49f2c11 |
+| worst SNDR over 100 seeds of RDAC and VCO mismatch, noise on (dB, model) | 62 min (own row) | 68.2 | 70.1 | 63.7 | model | 49f2c11 |
+| worst SQNR over 100 RDAC mismatch seeds (dB, model) | 62 min | 72.9 | 75.2 | 67.7 | model | 49f2c11 |
+| largest Gm scale with counts within 1 to 14 (model) | | 1.85 | 2.50 | 1.55 | model | 49f2c11 |
+| odd ring edge within an edge pair, zero input (vco deck) | | 0.288 | 0.317 | 0.180 | model | 49f2c11 |
+| mean code at +0.5 FS, model against transistors (% FS) | 2 | 0.31 | 0.94 | 0.63 | agree | 49f2c11 |
+| code deviation over 64 clocks at +0.5 FS, transistors and model | | 0.87, 0.87 | 0.64, 0.60 | 1.10, 0.95 | agree | 49f2c11 |
+| mean-code error at vin = -0.5, 0, +0.5 (% FS) | 3 | 0.63, 0, 0.31 | 0.47, 0, 0.31 | 0, 0, 0.31 | loop | 49f2c11 |
+| mean-code error with mismatch, vin = 0, 4 samples (% FS) | 3 | 0 to 0.47 | | | loop | 49f2c11 |
+| PD falling to READY (us) | 1.5 | 1.056 | 1.056 | 1.056 | loop | 49f2c11 |
+| smallest and largest VCO count in a clock, all vin | 1 min, 14 max | 4, 12 | 2, 9 | 6, 12 | loop | 49f2c11 |
+| VDD current while converting, worst vin (mA) | 1.5 at tt | 1.02 | 0.69 | 1.50 | loop | 49f2c11 |
+| mean-code error at +0.5 FS after a 1.5 FS overload (% FS) | 3 | 0.31 | 0.78 | 0.63 | overload | 49f2c11 |
+| VDD current in power-down, clock stopped (uA) | 1 at tt, 20 at ff_hot (stretch) | 0.25 | | 39.8 (listed) | powerdown | 49f2c11 |
+| VCO frequency error after the production trim, released loop, 1.8 V, 27 C (%) | 3 | 0.83 (code 14) | 1.25 (code 23) | 0.83 (code 7) | trim | 49f2c11 |
+| production code less the table's code | 0 (own row) | 0 | 0 | 0 | trim | 49f2c11 |
+| VCO third harmonic of f_P - f_N, -3 dBFS swing (dB) | -45 max | -52.1 | -83.7 | -45.6 | vco | 49f2c11 |
+| VCO count difference before 15 edges a clock | 12 min | 15.0 | 14.2 | 14.9 | vco | 49f2c11 |
+| VCO saturated frequency (MHz) | 66 max | 62.4 | 53.3 | 58.4 | vco | 49f2c11 |
+| VCO Kv and V-to-F delay (MHz/V, ns) | | 132, 2.60 | 118, 2.84 | 110, 2.94 | vco | 49f2c11 |
+| CMFB phase margin, Tian probe (deg) | 60 min | 79.3 | 84.9 | 73.5 | cmfb | 49f2c11 |
+| Gm-C DC gain (dB) | 40 min | 52.2 | 51.4 | 50.6 | cmfb | 49f2c11 |
+| tail margin at 0.83 V input CM (mV) | 50 min | 101 | 116 | 51 | cmfb | 49f2c11 |
+| thermal-noise SNR, 1 kHz to 1 MHz, estimate from .noise (dB) | 70 min | 76.6 | 77.2 | 75.9 | noise | 49f2c11 |
+| bias start-up, enable and supply ramp (ns) | 300 | 228 | 288 | 201 | startup | 49f2c11 |
+| quantizer clocks with a wrong count | 0 | 0 | 0 | 0 | quantizer | 49f2c11 |
+| sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | | | logic | 49f2c11 |
+| routed sequencer: setup slack (slow), hold slack (fast), violations | 0, 0, 0 | 4.18 ns, 0.17 ns, 0 | | | flow | 49f2c11 |
+
+The V-to-F delay is read from a small settling tail and moves by up to 20 % with the simulator
+settings (doc/vco_bench.md), so its figures are known to about that.
 
 ### Where the SNDR stands
 
@@ -74,14 +75,16 @@ ring's, because the ring with the quantizer cells on its phases, clocked at 100 
 same curve within 0.1 % and the same third harmonic within 0.2 dB at tt and ff_hot
 (doc/vco_loop.md).
 
-At ff_hot the model falls below the 65 dB that the plan asks as margin. The SNDR row reads
-66.3 dB, and the worst of the 100 mismatch seeds 63.6 dB, 1.4 dB short of 65. The VCOs' bend
-sets it. On the ff_hot parameters of the 4a86e87 run, with the worst seed (48) and 16,384-point
-spectra (`python3 scripts/sndr_terms.py model_params.json --seed 48`, doc/model.md), the model reads
-64.2 dB as measured, 67.8 dB with the VCO mismatch off, and 75.2 dB with straight VCO curves;
-the Gm's cubic term, the noise and the uneven edges each move it by less than 0.5 dB. The VCO
-offset that one trim word cannot take out shifts each ring along its bend, so the bend and the
-mismatch together set the figure. tt reads 70.3 dB (worst seed 68.5) and ss_cold 74.7 dB.
+At ff_hot the model falls below the 65 dB that the plan asks as margin. In the CI run of
+49f2c11 the SNDR row reads 66.2 dB, and the worst of the 100 mismatch seeds 63.7 dB, 1.3 dB
+short of 65. The VCOs' bend sets it. On that run's ff_hot parameters, with the worst seed (48)
+and 16,384-point spectra (`python3 scripts/sndr_terms.py model_params.json --seed 48`,
+doc/model.md), the model reads 64.3 dB as measured, 67.8 dB with the VCO mismatch off, and
+75.0 dB with straight VCO curves; the Gm's cubic term, the noise and the uneven edges each move
+it by less than 0.5 dB. The VCO offset that one trim word cannot take out shifts each ring along
+its bend, so the bend and the mismatch together set the figure. tt reads 70.4 dB (worst seed
+68.2) and ss_cold 74.3 dB (worst seed 70.1; 73.8 in the 4a86e87 run, whose vco deck read the
+V-to-F delay at ss_cold as 2.35 ns against 2.84 ns now, doc/vco_bench.md).
 
 These figures stand only beside a transistor record. The only one is still the tt spectrum at
 the loop deck's settings, which reads 65.4 dB against 76.0 dB for the model on the same record
@@ -94,9 +97,9 @@ zero DRC errors (Magic and the PDK's KLayout deck), an LVS match and pex, 55,620
 planted layout fault caught. Its picture is doc/frontend_layout.png. The routed sequencer has
 43 cells in 631 um2 of standard cells (flow/run.sh, the run behind the flow bench). Of the
 planted faults of signoff/norsigma.toml, clamp_late (sequencer), trim_tail_double (VCO tail,
-now judged by vco_saturation on the vco bench: 106.7 MHz at tt against 66) and
-cdac_unit_tenfold (CDAC units at ten times their area, which took the model's SNDR to 43.4 dB
-at tt in the c7dcf6f run) are caught. The fourth, cc_tenth (CC at a tenth of its area), is
+now judged by vco_saturation on the vco bench: 106.5 MHz at tt against 66 in the 49f2c11 run)
+and cdac_unit_tenfold (CDAC units at ten times their area, which took the model's SNDR to
+40.7 dB at tt in the same run) are caught. The fourth, cc_tenth (CC at a tenth of its area), is
 not, because in band the integrator reaches the VCO through RB; it stays listed as a miss.
 
 Open items are listed in `signoff/pending`, which CI prints. Records outside CI:
@@ -152,23 +155,25 @@ is on the pending list.
 
 The cost of a CI run is counted in loop-run equivalents (one loop-deck run at tt in the same run
 counts 1), because a loop run has taken from 7.7 to 44 minutes on this kind of machine from one
-day to the next. On the day of the last review the landed commit spent about 58 of them (55 in
-its benches and faults, and the vco bench, which timed out). This change takes the production
-count out of the model bench (about 0.8 of a loop run in each of its nine runs), runs the
-agreement bench's vco deck at the settings that hold f0 and Kv, shortens the vco deck's sweep
-levels from 120 to 80 ns, and aims the trim fault at the vco bench, for about 38 in all, a cut
-of 31 to 35 % (doc/loop_timing.md, measured in the spec group of the 4a86e87 run, with the fault
-group estimated from the same benches). scripts/bench_cpu.py makes the table from a run's own logs.
+day to the next. On the day of the last review the landed commit spent about 58 of them. Commit
+4a86e87 cut that to about 38 (doc/loop_timing.md) but did not land: on the landing machine its
+spec group took 6,160 s and the fault group took it past CI's 7,200 s. Commit 49f2c11 runs the
+vco deck, which CI runs fifteen times, at half its iterations (reltol 3e-5 with a 20 ps cap in
+place of 1e-5 with 10 ps, the third harmonic within 0.2 dB, doc/vco_bench.md), runs the model's
+clock loop about 1.8 times faster with equal figures (doc/model.md), and runs the Python tests
+beside signoff. scripts/bench_cpu.py makes the CPU table from a run's own logs.
 
-A whole `bash .ci/run` on a clean clone of commit 4a86e87, with an empty HOME and nothing else
-beside it but one vco run for the first 20 minutes, was started at 07:35 on this 8-core machine,
-on a day when a single loop run took 44 minutes of wall time beside eleven other jobs and 28 to
-30 minutes among the CI's own. pytest (483 passed) and signoff/frontend.toml (SIGNOFF PASS)
-took about 4 minutes. At 09:29, 1 h 54 min in, the spec group of signoff/norsigma.toml had ended every run but the overload run at ff_hot, and every row judged was met except the stretch rows sndr_model_stretch (66.29 dB at ff_hot against 68) and powerdown_current_hot (39.8 uA), both listed. The fault group had not started, and the work session's end at 09:56 stops the run before it can end, so this change has no measured whole-run time. By its spec group it needs about 2 h 40 min on such a day, past the 60 minutes asked for. The last whole run that ended is that of commit c7dcf6f: 74 min
-13 s with 414 tests, SIGNOFF PASS for the frontend and SIGNOFF OPEN for signoff/norsigma.toml,
-whose one open item (the planted case cc_tenth) was on the pending list. The commit after
-4a86e87 moves the vco and trim benches' deck expansion into one function of tb/spice_run.py and
-adds scripts/sndr_terms.py and documents, checked by pytest (486 passed) and not by a whole run.
+A whole `bash .ci/run` on a clean clone of commit 49f2c11, with an empty HOME and the shared
+lock beside it, took 8,668 s (2 h 24 min) on this 8-core machine on a slow day: a loop run at tt
+took 25.2 CPU minutes and 26 to 35 minutes of wall time among the CI's own runs, and one
+spectrum run (all along) and two or three helper runs (for the first 50 minutes) shared the
+cores. It ended with exit 0: pytest 494 passed, SIGNOFF PASS for signoff/frontend.toml, and
+SIGNOFF OPEN for signoff/norsigma.toml, whose only failing item is the listed miss cc_tenth.
+The spec group took 6,911 s and the fault group 1,682 s. It spent 32.1 loop-run equivalents,
+a cut of 42 to 45 % against the review's 55 to 58 (doc/loop_timing.md). This is more than
+twice the 60 minutes asked for, and without the runs beside it the same day would have needed
+about two hours, at the 120-minute landing limit, so the CI's length is still open.
+
 ## Layout of the repository
 
 | Folder | Contents |

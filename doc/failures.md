@@ -228,3 +228,16 @@ went in. Blocks are in the order of the signal path.
   loop slice's timepoints to a third but its iterations only to 0.8, read f0 4.8 % low and
   doubled the code rms, as the TSPC flip-flops missed ring edges. The loop deck keeps the
   default (doc/loop_timing.md).
+- **A long offset-mirror output out of saturation.** A matching candidate took XMOS to l = 4 at
+  W/L 1.25. At ff_hot and VIN 0.1 V below VCM its Vds - Vdsat fell to -0.15 V, and the third
+  harmonic read -41.5 dB against -45. XMOS stays at w = 8, l = 1, and attempt 2 made XMOD a copy
+  of it (doc/attempts/vco_mismatch.md).
+- **Gate area on VBV against the start-up.** The same candidate put the tail pair and XMOB as
+  series stacks of L = 1 devices, about 40 um2 more gate per VCO on VBV, and the bias start-up
+  at ss_cold went to 343 ns against 300. Attempt 2 left the tail alone and shrank the bit 0
+  trim units to make room for the larger XMOB.
+- **Matching that cost the bend's margin.** Attempt 2 (a 1:1 offset mirror at L = 1) took the
+  f0 spread of P against N from 12.4 to 9.4 % sigma only, widened the 27 C process spread so the
+  ff code moved from 7 to 6, and left the ff_hot third harmonic at -45.01 dB with a longer delay
+  at every corner. The cell stays at the third cut. The third cut itself reads -44.80 dB at
+  ff_hot with code 6, so its margin on that row is less than one trim code.

@@ -249,3 +249,42 @@ wall time with loop runs of 28 to 30 minutes, and the fault group (the model ben
 corners for each model fault, about 35 minutes of wall time) had not started when the work
 session ended. On the day of the c7dcf6f run (74 minutes for about 55 equivalents) the same 38
 would take about 50 minutes.
+
+### The CI run of commit 49f2c11
+
+The vco deck now runs at reltol 3e-5 with a 20 ps cap in every bench that runs it at its own
+settings, the model's clock loop is about 1.8 times faster, and the tests run beside signoff.
+The table is `python3 scripts/bench_cpu.py build/signoff/norsigma` on the clean-clone CI run of
+commit 49f2c11, started at 13:26 with one spectrum run beside it throughout and two or three of
+a helper's ngspice runs for its first 50 minutes. Its unit, the mean loop run at tt, is 25.2
+CPU minutes, the slow day's figure again.
+
+| Group | Bench or fault | Runs | CPU (min) | Loop-run equivalents | 4a86e87 |
+| --- | --- | --- | --- | --- | --- |
+| spec | loop | 13 | 320.9 | 12.75 | 12.60 |
+| spec | trim | 3 | 119.8 | 4.76 | 4.95 |
+| spec | agree | 3 | 73.7 | 2.93 | 3.24 |
+| spec | overload | 3 | 70.0 | 2.78 | about 2.5 |
+| spec | powerdown | 2 | 27.0 | 1.07 | 0.92 |
+| spec | model | 3 | 26.0 | 1.03 | 3.14 |
+| spec | vco | 3 | 22.2 | 0.88 | 1.59 |
+| spec | quantizer | 3 | 17.6 | 0.70 | 0.60 |
+| spec | startup, flow, cmfb, noise, logic | 11 | 12.0 | 0.48 | 0.27 |
+| fault | cdac_unit_tenfold (model) | 3 | 43.1 | 1.71 | about 3.15 |
+| fault | cc_tenth (model) | 3 | 42.3 | 1.68 | about 3.15 |
+| fault | trim_tail_double (vco) | 3 | 33.7 | 1.34 | about 1.6 |
+| all | | 54 | 808.3 | 32.12 | about 37.7 |
+
+The whole run spent 32.1 loop-run equivalents against 55 to 58 for commit 3f88a09 (a cut of 42
+to 45 %) and about 37.7 for 4a86e87. The model bench's runs fell from about 1.05 to 0.34 each
+in the spec group. Under the model faults they cost about half as much again (0.57 each), and
+trim_tail_double's vco runs cost 0.45 each against 0.29, because the fast ring makes more edges.
+
+The whole `.ci/run` took 8,668 s (2 h 24 min). The spec group took 6,911 s (13:28 to 15:23):
+eight cores were busy until about 15:04, and the last 18 minutes ran the three overload runs,
+rows of our own that signoff starts after every locked row. The fault group took 1,682 s,
+because signoff ran two simulations of each fault at a time, so each fault's third corner
+started only when one of its first two had ended. pytest (494 passed) ran beside signoff and
+took 112 s. On this day the run is more than twice the 60 minutes asked for, and past the
+landing limit of 120 minutes. Without the spectrum and helper runs beside it (about 190
+core-minutes) it would have taken about 2 h.

@@ -144,6 +144,10 @@ second harmonic of the swing. The Gm's cubic term, the noise and the uneven edge
 under 0.5 dB. The same run at tt (seed 48) read 69.07 dB all on, 72.24 dB with the VCO mismatch
 off and 75.17 dB with straight curves.
 
+On the ff_hot parameters of the CI run of commit 49f2c11 (vco deck at reltol 3e-5 and 20 ps,
+delay 2.94 ns) the same seed reads 64.34 dB all on, 67.82 dB with the VCO mismatch off and
+74.99 dB with straight curves, and no other term moves it by more than 0.5 dB.
+
 ## Limits of the model
 
 The CDAC units have no mismatch, both VCOs share one V-to-F delay and one edge spacing, the

@@ -70,15 +70,20 @@ the same commands, gave 62.8 dB against 69.2 dB, with the third harmonic at -50.
    --at trim=7 --at tone=0.70795 --at ftone=292968.75 --at tstop=11.4u --at looptol=5e-4
    --samples 0 -j 1 --out build/spectrum/ff_hot_7`. At that day's speed it would have needed
    well over four hours, so it was stopped after 2 h 10 min, before the end of the session
-   would have stopped it, to free a core for the CI run. No ff_hot record exists yet.
+   would have stopped it, to free a core for the CI run. It was started again with `make
+   spectrum CORNER=ff_hot CODE=7` (the same loop run, with the params bench beside it) at 12:22
+   on the day of the CI run of commit 49f2c11, on one core beside that CI run, and had used
+   more than three hours of CPU without ending when the work session stopped it. No ff_hot
+   record exists yet.
 
 ## Open
 
 The loop deck's tolerance accounts for part of the ring's extra bend: at the tighter settings
 the rings follow the bench curve about twice as closely. A whole 1,024-clock spectrum at those
 settings (about four and a half hours on one core) would settle how much of the 10.6 dB remains,
-and it was not run. The rest may be the circuit's own: the quantizer's sampling flip-flops load
-the ring phases in the loop and not in the vco bench, and their kick could bend the ring. On the
+and it was not run. The rest may be the circuit's own. The quantizers on the phases are not it:
+the vco deck with the quantizer cells clocked at 100 MHz reads the same third harmonic within
+0.2 dB at tt and ff_hot (doc/vco_loop.md). On the
 present Gm about 3.4 dB is left even with twice the bench's bend, a share that the loop's gain
 does not suppress as it suppresses the VCO's; candidates are the RDAC drivers' unequal rise and
 fall (a data-dependent charge on every transition) and the summing node's gate capacitance,
