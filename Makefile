@@ -87,7 +87,7 @@ pending:
 
 # The tests run beside signoff, whose last runs leave cores idle, and their log is printed after
 # it. Both must pass.
-test: deps build layout
+test: deps build
 	$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	$(MAKE) --no-print-directory signoff; checks=$$?; \
 	wait $$tests; passed=$$?; \

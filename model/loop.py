@@ -286,8 +286,7 @@ class Loop:
             if drawing:
                 walk, sample_late, rise_noise, update_late, fall_noise = next(draws)
                 z[:, THETA] += walk
-                delayed = z[:, DELAYED].copy()
-                theta = z[:, THETA] + EDGES_PER_PERIOD * self.frequency(delayed) * sample_late
+                theta = z[:, THETA] + EDGES_PER_PERIOD * self.frequency(z[:, DELAYED]) * sample_late
             else:
                 rise_noise = fall_noise = None
                 theta = z[:, THETA]
@@ -326,7 +325,7 @@ class Loop:
         new_inputs = z[:, STATES:].copy()
         old_inputs = old_inputs.copy()
         for inputs in (old_inputs, new_inputs):
-            dac = inputs[:, DAC_P - STATES:DAC_N - STATES + 1]
+            dac = inputs[:, pair(DAC_P - STATES, DAC_N - STATES)]
             inputs[:, GM3 - STATES] = self.gm3 * self.differential(z[:, SIN], dac, z[:, NOISE]) ** 3
         return (np.einsum("lij,lj->li", self.rates[:, :, STATES:], old_inputs - new_inputs)
                 - np.einsum("lij,lj->li", self.rates[:, :, :STATES], jump))
