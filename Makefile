@@ -56,10 +56,16 @@ spectrum-record:
 pytest: deps build
 	$(PYTHON) -m pytest -q tests
 
+# signoff gives each planted fault its share of -j (eight cores and four faults: two runs at a
+# time), so a fault whose bench runs at three corners takes two rounds. With -j at one and a
+# half times the cores, each fault runs its three corners at once. The spec group then has a
+# third more runs than cores side by side, which takes about the same CPU (doc/loop_timing.md).
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: build layout
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  echo "== signoff run $$config -j $(SIGNOFF_JOBS)"; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 # frontend GDS from its Magic script (about 5 s, so it is always rebuilt)

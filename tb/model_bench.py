@@ -326,7 +326,10 @@ def block_parameters(workdir, root, header, netlist, vdd, temperature, process, 
     rin, ru, sigma_ru = run_rdac(workdir, header, netlist, references)
     density, _ = noise_density(workdir, root, header, netlist)
 
-    ring = vco.run(workdir, root, header, netlist, vdd, process, code, vco_settings)
+    # The block runs are at a corner without mismatch, where VCO N is VCO P with its input on
+    # the other side of VCM, so the vco deck runs VCO P alone over both signs of the drive, at
+    # about half the cost. The model draws the VCOs' mismatch from the measured spread.
+    ring = vco.run(workdir, root, header, netlist, vdd, process, code, vco_settings, ring_n=False)
     points = [point for point in vco_post.sweep(vco_post.read_table(os.path.join(workdir, "vco.dat")), vdd)
               if point[0] < vco_post.SATURATION_DRIVE]
     power = ring["ivco_ua"] * 1e-6 * vdd

@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""VCO transfer bench: tb/vco.sp with the 27 C trim code of the corner's process or its own."""
+"""VCO transfer bench: tb/vco.sp with the 27 C trim code of the corner's process or its own.
+
+At a corner without mismatch VCO N is VCO P with its input on the other side of VCM, so the bench
+runs VCO P alone over both signs of the drive unless --pair (or --quantizers) keeps both rings, as
+a run with mismatch needs (doc/vco_bench.md)."""
 import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -100,6 +105,32 @@ def with_quantizers(text, quantizer):
     return text[:start] + quantizer.rstrip() + "\n\n" + QUANTIZERS + "\n" + text[end:]
 
 
+RING_N = re.compile(r"^(xvcon|xln\d+)\s", re.IGNORECASE)
+RING_N_VECTOR = re.compile(r"^v\(pn\d+\)$", re.IGNORECASE)
+
+
+def without_ring_n(text):
+    """text with VCO N, its gate loads and its saved phases taken out.
+
+    At a corner without mismatch VCO N is VCO P with its input on the other side of VCM, so
+    tb/vco_post.py reads f_N at a drive from f_P at the opposite drive, and the run simulates
+    half the ring devices.
+    """
+    lines = text.splitlines()
+    kept = [line for line in lines if not RING_N.match(line.strip())]
+    if not any(line.strip().lower().startswith("xvcon ") for line in lines):
+        raise SpiceError("the vco deck has no VCO N (xvcon) to take out")
+    if any(re.search(r"\bpn\d+\b", line, re.IGNORECASE) and not line.lstrip().startswith("*")
+           and not line.strip().lower().startswith((".save", "wrdata")) for line in kept):
+        raise SpiceError("the vco deck still names a VCO N phase after VCO N is taken out")
+    out = []
+    for line in kept:
+        if line.strip().lower().startswith((".save", "wrdata")):
+            line = " ".join(word for word in line.split() if not RING_N_VECTOR.match(word))
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def read_quantizer(root):
     try:
         with open(os.path.join(root, QUANTIZER)) as handle:
@@ -108,9 +139,11 @@ def read_quantizer(root):
         raise SpiceError(f"cannot read {QUANTIZER}: {missing}")
 
 
-def run(workdir, root, header, netlist, vdd, process, code=None, settings=None, quantizers=False):
+def run(workdir, root, header, netlist, vdd, process, code=None, settings=None, quantizers=False,
+        ring_n=True):
     """VCO figures at code (or the process's code). settings (option, step cap) replaces the
-    deck's, and quantizers puts the quantizer cells on the phases in place of gate loads."""
+    deck's, quantizers puts the quantizer cells on the phases in place of gate loads, and
+    ring_n=False runs VCO P alone, for a corner without mismatch."""
     if code is None:
         code = process_code(process)
 
@@ -123,8 +156,12 @@ def run(workdir, root, header, netlist, vdd, process, code=None, settings=None, 
     if settings is not None:
         edits.append(lambda text: with_settings(text, settings))
     if quantizers:
+        if not ring_n:
+            raise SpiceError("the quantizers go on both rings, so VCO N stays with them")
         quantizer = read_quantizer(root)
         edits.append(lambda text: with_quantizers(text, quantizer))
+    if not ring_n:
+        edits.append(without_ring_n)
 
     def edit(text):
         for change in edits:
@@ -141,7 +178,11 @@ def run(workdir, root, header, netlist, vdd, process, code=None, settings=None, 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="VCO transfer bench")
     parser.add_argument("--quantizers", action="store_true",
-                        help="the quantizer cells on the phases, clocked at 100 MHz, in place of gate loads")
+                        help="the quantizer cells on the phases, clocked at 100 MHz, in place of gate loads "
+                             "(both VCOs)")
+    parser.add_argument("--pair", action="store_true",
+                        help="both VCOs, for runs with mismatch; without it VCO N is read from VCO P "
+                             "at the opposite drive")
     options = parser.parse_args(argv)
     try:
         workdir, header, netlist, vdd = spice_run.environment()
@@ -154,7 +195,7 @@ def main(argv=None):
         return 2
     try:
         results = run(workdir, os.getcwd(), header, netlist, vdd, process, code,
-                      quantizers=options.quantizers)
+                      quantizers=options.quantizers, ring_n=options.pair or options.quantizers)
     except (SpiceError, MeasureError) as failure:
         print(f"vco: {failure}", file=sys.stderr)
         return 1

@@ -48,6 +48,9 @@ rp dp vp 4k
 rn dn vn 4k
 
 * device under test
+* The benches run the deck without VCO N and its loads (tb/vco.py, without_ring_n) unless a run
+* has mismatch: without it VCO N is VCO P with its input on the other side of VCM
+* (doc/vco_bench.md).
 xbias vdd 0 vrefp vrefn en enb vcm vbn vbv bias
 xvcop vddp 0 vcm vbv en enb vp t0 t1 t2 t3 t4 pp0 pp1 pp2 pp3 pp4 pp5 pp6 pp7 pp8 pp9 pp10 pp11 pp12 pp13 pp14 vco
 xvcon vdd 0 vcm vbv en enb vn t0 t1 t2 t3 t4 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 vco

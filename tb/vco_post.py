@@ -65,21 +65,42 @@ def ring_edges(table, prefix, level):
     return np.sort(np.concatenate(edges))
 
 
-def sweep(table, vdd):
-    """(drive, f_P, f_N) of each level after the first, frequencies in Hz.
+def ring_sweep(table, vdd, prefix):
+    """(drive, f) of one ring at each level after the first, in Hz.
 
     The first level holds while the bias starts, so it is not measured.
     """
     time = column(table, "time")
     drive = column(table, "v(u)")
-    edges_p = ring_edges(table, "pp", vdd / 2)
-    edges_n = ring_edges(table, "pn", vdd / 2)
+    edges = ring_edges(table, prefix, vdd / 2)
     points = []
     for start, end, value in levels(time, drive)[1:]:
         if end - start < SETTLE + 20e-9:
             raise MeasureError(f"level {value * 1e3:.0f} mV holds only {(end - start) * 1e9:.0f} ns")
-        points.append((value, frequency(edges_p, start + SETTLE, end),
-                       frequency(edges_n, start + SETTLE, end)))
+        points.append((value, frequency(edges, start + SETTLE, end)))
+    return points
+
+
+def has_ring_n(table):
+    return "v(pn0)" in table
+
+
+def sweep(table, vdd):
+    """(drive, f_P, f_N) of each level after the first, frequencies in Hz.
+
+    A table with VCO P alone (the deck without VCO N, for a corner without mismatch) gives f_N
+    at drive u as f_P at -u, since VCO N is the same cell with its input on the other side of
+    VCM. A level with no level of the other sign is then left out.
+    """
+    ring_p = ring_sweep(table, vdd, "pp")
+    if has_ring_n(table):
+        ring_n = ring_sweep(table, vdd, "pn")
+        return [(u, fp, fn) for (u, fp), (_, fn) in zip(ring_p, ring_n)]
+    points = []
+    for u, fp in ring_p:
+        mirrored = [f for value, f in ring_p if abs(value + u) < LEVEL_TOLERANCE]
+        if mirrored:
+            points.append((u, fp, mirrored[-1]))
     return points
 
 
@@ -291,7 +312,7 @@ def figures(table, vdd):
     # VIN of each VCO moves by the drive
     kv_p = (plus_p - minus_p) / (2 * level)
     kv_n = (minus_n - plus_n) / (2 * level)
-    saturated = [fp for u, fp, _ in points if u >= SATURATION_DRIVE]
+    saturated = [fp for u, fp in ring_sweep(table, vdd, "pp") if u >= SATURATION_DRIVE]
     if not saturated:
         raise MeasureError("no saturation level")
     current = supply_current(table, points)

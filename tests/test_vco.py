@@ -70,7 +70,7 @@ def test_deck_as_it_stands_fails(tmp_path):
 
 # whole runs with a stand-in ngspice
 
-def bench(tmp_path, script, process="tt", trim_code=None):
+def bench(tmp_path, script, process="tt", trim_code=None, options=()):
     """Run tb/vco.py as signoff does, with an ngspice that runs script."""
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
@@ -85,7 +85,8 @@ def bench(tmp_path, script, process="tt", trim_code=None):
     env.pop("SIGNOFF_TRIM_CODE", None)
     if trim_code is not None:
         env["SIGNOFF_TRIM_CODE"] = trim_code
-    return subprocess.run([sys.executable, "tb/vco.py"], cwd=ROOT, env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "tb/vco.py", *options], cwd=ROOT, env=env, capture_output=True,
+                          text=True)
 
 
 def write_table(path, table):
@@ -234,3 +235,53 @@ def test_with_quantizers_needs_the_loads_section_and_the_cell():
         vco.with_quantizers(deck(), "* no cell here\n")
     with pytest.raises(spice_run.SpiceError):
         vco.read_quantizer(os.path.join(ROOT, "nonexistent"))
+
+
+# VCO P alone for a corner without mismatch
+
+def test_without_ring_n_drops_vco_n_and_its_loads():
+    text = vco.without_ring_n(deck())
+    assert "xvcon" in deck() and "xvcon" not in text
+    assert not [line for line in text.splitlines() if line.startswith("xln")]
+    assert len([line for line in deck().splitlines() if line.startswith("xln")]) == 15
+    for line in text.splitlines():
+        if line.startswith((".save", "wrdata")):
+            assert "v(pn" not in line and "v(pp0)" in line
+    # VCO P, its loads and the rest of the deck are kept
+    kept = [line for line in deck().splitlines() if not line.startswith(("xvcon", "xln", ".save", "wrdata"))]
+    assert kept == [line for line in text.splitlines() if not line.startswith((".save", "wrdata"))]
+
+
+def test_without_ring_n_needs_vco_n():
+    with pytest.raises(spice_run.SpiceError):
+        vco.without_ring_n(deck().replace("xvcon", "xvcoq"))
+
+
+def test_without_ring_n_fails_on_a_vco_n_phase_left_behind():
+    # a continuation line of VCO N would be left in the deck
+    text = deck().replace("pn13 pn14 vco\n", "pn13\n+ pn14 vco\n", 1)
+    with pytest.raises(spice_run.SpiceError):
+        vco.without_ring_n(text)
+
+
+def test_run_with_ring_p_alone(tmp_path, tables, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text(f"#!/bin/sh\ncp {tables / 'code14.dat'} vco.dat\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    vco.run(str(tmp_path), ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8,
+            "tt", ring_n=False)
+    assert "xvcon" not in (tmp_path / "vco.sp").read_text()
+    with pytest.raises(spice_run.SpiceError):
+        vco.run(str(tmp_path), ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8,
+                "tt", quantizers=True, ring_n=False)
+
+
+@pytest.mark.parametrize("options, pair", [((), False), (("--pair",), True), (("--quantizers",), True)])
+def test_bench_runs_vco_n_only_when_asked(tmp_path, tables, options, pair):
+    run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n", options=options)
+    assert run.returncode == 0, run.stderr
+    assert ("xvcon " in (tmp_path / "vco.sp").read_text()) == pair

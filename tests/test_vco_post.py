@@ -224,3 +224,40 @@ def test_main_exits_nonzero_on_a_bad_table(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "h3_db" not in run.stdout
+
+
+# VCO P alone, f_N read from f_P at the opposite drive
+
+def ring_p_only(table):
+    return {name: values for name, values in table.items() if not name.startswith("v(pn")}
+
+
+def test_ring_p_alone_gives_the_pair_figures():
+    k1, k3 = 140e6, -1.2e9
+    table = synthetic(lambda u: 25e6 + k1 * u + k3 * u ** 3)
+    pair, alone = vco_post.figures(table, VDD), vco_post.figures(ring_p_only(table), VDD)
+    for name in ("f0_mhz", "f0_n_mhz", "kv_p", "kv_n", "fsat_mhz", "reach", "delay_ns", "odd_edge_fraction"):
+        assert alone[name] == pytest.approx(pair[name], rel=2e-3), name
+    # the 50 mV step level has no level of the other sign, so the fit has one point less
+    assert alone["h3_db"] == pytest.approx(pair["h3_db"], abs=0.5)
+
+
+def test_ring_p_alone_mirrors_its_own_curve():
+    # an even bend in VCO P shows in f_N at the opposite drive, so f_P - f_N stays odd
+    table = ring_p_only(synthetic(lambda u: 25e6 + 140e6 * u + 2e8 * u ** 2))
+    points = vco_post.sweep(table, VDD)
+    by_drive = {round(u, 3): (fp, fn) for u, fp, fn in points}
+    for u in (0.03, 0.09, 0.25):
+        assert by_drive[u][1] == pytest.approx(by_drive[-u][0], rel=1e-9)
+        assert by_drive[u][0] > by_drive[-u][0]
+    # levels with no opposite level (the step and the saturation) are left out of the pairs
+    assert 0.05 not in by_drive and 0.45 not in by_drive
+    assert vco_post.figures(table, VDD)["fsat_mhz"] == pytest.approx(25 + 140 * 0.45 + 200 * 0.45 ** 2, rel=2e-3)
+
+
+def test_ring_p_alone_with_a_half_sweep_fails():
+    # levels of one sign give no pairs beyond zero, and the third harmonic needs three amplitudes
+    table = ring_p_only(synthetic())
+    table["v(u)"] = np.abs(table["v(u)"])
+    with pytest.raises(vco_post.MeasureError):
+        vco_post.figures(table, VDD)

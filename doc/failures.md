@@ -241,3 +241,10 @@ went in. Blocks are in the order of the signal path.
   ff code moved from 7 to 6, and left the ff_hot third harmonic at -45.01 dB with a longer delay
   at every corner. The cell stays at the third cut. The third cut itself reads -44.80 dB at
   ff_hot with code 6, so its margin on that row is less than one trim code.
+- **A second landing past the CI limit.** The CI of commit 49f2c11 on the landing machine ran
+  its spec group in 6,059 s, and the fault group then ran out the 7,200 s. signoff gives each of
+  the four faults an equal share of -j, two runs at a time on eight cores, so each model fault
+  ran its three corners in two rounds of the model bench, whose two-ring vco deck took most of
+  each. signoff now runs with -j at one and a half times the cores, so each fault runs its three
+  corners at once, and the model bench runs VCO P alone, which has no mismatch to tell from VCO
+  N, at under half the CPU (doc/loop_timing.md, doc/vco_bench.md).

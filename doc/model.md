@@ -46,7 +46,7 @@ at the 331 kHz tone (tests/test_model.py repeats the check on a short record).
 | Cu | charge into a held output when one CDAC bit rises |
 | Rin, Ru, unit spread | operating point of 100 RDAC units and one input resistor with the kit's mismatch switched on |
 | thermal noise | tb/noise.sp (.noise, 1 kHz to 1 MHz, flicker included), taken as a flat density |
-| VCO curves, V-to-F delay, edge spacing | tb/vco.sp at the trim code: each ring's frequency at every drive level where it runs, the step delay, and the odd edge's place within an edge pair at zero input, with gate loads on the phases (see below) |
+| VCO curves, V-to-F delay, edge spacing | tb/vco.sp at the trim code with VCO P alone: its frequency at every drive level where it runs, VCO N's curve as VCO P's at the opposite drive, the step delay, and the odd edge's place within an edge pair at zero input, with gate loads on the phases (see below) |
 | VCO f0 and Kv spread | 12.4 % and 3.8 % sigma of VCO P against VCO N over 30 mismatch samples at tt (`make mismatch`, doc/mismatch.md), typed into tb/model_bench.py; each VCO draws its own offset at that sigma over the square root of 2 |
 | phase noise | an estimate from the ring's power by the ring-oscillator expression of Hajimiri, Limotyrakis and Lee (Jitter and phase noise in ring oscillators, section on design trade-offs) |
 | clock jitter | 1 ps rms, an assumption for the clock source |
@@ -57,6 +57,12 @@ phases, clocked at 100 MHz (`make vco-loop`, doc/vco_loop.md), gives the same f0
 saturated frequency and odd edge within 0.1 % and the same third harmonic within 0.2 dB at tt
 and ff_hot, at six times the cost, so the model bench runs the bare deck. Its delay is the least
 certain parameter: it moves by up to 20 % with the simulator settings (doc/vco_bench.md).
+
+The block runs have no mismatch, so VCO N is VCO P with its input on the other side of VCM, and
+the bench runs VCO P alone over both signs of the drive, at 42 to 46 % of the pair's CPU. VCO P
+alone reads the bend 0.7 dB stronger than the pair at tt and within the settings' scatter at
+ff_hot (doc/vco_bench.md, VCO P alone), so the model's curve is at least as bent as the pair's. The two VCOs of the model still differ: each mismatch seed draws its own
+f0 and Kv offsets.
 
 The frontend is simulated as its extracted netlist. Its OP and ON nodes are labelled in the
 layout, so the bench adds them to the subcircuit's pins in a copy of the netlist. The VCO inputs

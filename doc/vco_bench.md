@@ -141,3 +141,49 @@ deck at both corners, and the model takes it from this run. At ss_cold the taken
 edge within 0.1 %, in 241,208 iterations, but a delay of 2.84 ns against 2.35 ns. Smoothing PB
 and NB over 1 to 4 ns before the 63 % crossing (tried on the tables above, not taken) does not
 bring the settings together either, so the delay stays known to about 20 %.
+
+## VCO P alone
+
+The vco, model and agree benches run the vco deck at corners without mismatch. There VCO N is
+the same cell as VCO P with its input on the other side of VCM, so `tb/vco.py` takes VCO N, its
+gate loads and its saved phases out of the deck (`without_ring_n`), and `tb/vco_post.py` reads
+f_N at a drive u as f_P at -u. The sweep holds every level at both signs except the 50 mV step
+and the 450 mV saturation level, which have no level of the other sign and are left out of the
+pairs; the saturated frequency and the delay come from VCO P as before. `make mismatch` runs the
+vco bench with `--pair`, because it needs VCO P against VCO N, and `--quantizers` keeps both
+rings too.
+
+Each run below is the deck that the model bench wrote at that corner in the clean-clone CI run
+of commit 49f2c11, run with `ngspice -b` with only VCO N and its loads taken out, or with the
+`.option` and `.tran` lines edited; four to six runs side by side. "Two rings, P mirrored" is the
+two-ring table read as if VCO N were absent, which separates the pairing of levels from the
+change in the simulation.
+
+| Run | tt h3 (dB) | tt delay (ns) | tt CPU (s) | ff_hot h3 (dB) | ff_hot delay (ns) | ff_hot CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| two rings, reltol 3e-5, 20 ps (the vco bench) | -52.11 | 2.60 | 425 | -45.68 | 2.82 | 426 |
+| two rings, P mirrored | -51.84 | | | -45.80 | | |
+| **VCO P alone, reltol 3e-5, 20 ps (taken)** | -51.12 | 2.46 | 179 | -45.51 | 2.82 | 194 |
+| VCO P alone, reltol 3e-5, 10 ps | -51.02 | 2.39 | 305 | -45.95 | 3.41 | 300 |
+| VCO P alone, reltol 1e-5, 10 ps | -51.81 | 2.89 | 321 | -45.45 | 2.75 | 309 |
+
+f0, Kv, reach, the saturated frequency and the odd edge agree within 0.4 % in every row. VCO P
+alone takes 42 to 46 % of the CPU of the pair. At the tightest settings it gives the two-ring
+table's own mirrored figure at tt (-51.81 against -51.84 dB), so the pairing is sound. At the
+taken settings it reads the bend 0.7 dB stronger than that at tt, and at ff_hot it lies inside
+the 0.5 dB the settings scatter over (-45.45 to -45.95 dB). The benches therefore see a VCO curve
+at least as bent as the pair's, never a straighter one. The delay moves as it does between
+settings of the pair (2.39 to 2.89 ns at tt).
+
+The vco bench itself with VCO P alone, `signoff sim signoff/norsigma.toml vco --corner C
+--samples 0 -j 1` on the working tree of this change (extracted frontend not involved: bias and
+vco schematics), three runs side by side beside other jobs:
+
+| Corner | f0 (MHz) | Kv (MHz/V) | h3 (dB) | reach | fsat (MHz) | delay (ns) | odd edge | CPU (s) | Two rings in the CI run of 49f2c11: h3, CPU |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 24.789 | 131.7 | -51.48 | 15.00 | 62.55 | 2.40 | 0.288 | 173 | -52.09 dB, 451 s |
+| ss_cold | 22.167 | 117.8 | -66.32 | 14.25 | 53.99 | 2.84 | 0.317 | 188 | -83.67 dB, 437 s |
+| ff_hot | 24.007 | 110.3 | -45.40 | 14.88 | 58.45 | 2.96 | 0.180 | 191 | -45.58 dB, 443 s |
+
+At ff_hot the row vco_linearity keeps 0.40 dB of margin against 0.58 with the pair; at ss_cold
+the bend lies near the settings' floor, where both figures are far inside the limit.
