@@ -315,9 +315,14 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        parameters, so `make spectrum` runs tighter than the CI rows. The 4.6 us slices that
        choose the setting and the ff_hot spectrum at code 7 were started and stopped before
        they ended (doc/loop_timing.md, doc/spectrum_gap.md). The ff_hot spectrum at code 7 was
-       started again at reltol 5e-4, a setting not yet checked by a slice, and was stopped unfinished by the work session's end. No
-       transistor record at converged settings exists, so the model's SNDR stands only beside
-       the 65.4 dB record.
+       started again at reltol 5e-4, a setting not yet checked by a slice, and was stopped
+       unfinished by the work session's end, and so was its next start. The 4.6 us slice at the
+       loop deck's settings has run to its end: its rings stray 4.05 and 4.66 edges from their
+       bench curve, while the vco deck's rings driven by that slice's VP and VN stray 1.64 and
+       1.69 (scripts/driven_ring.py, doc/vco_loop.md), which points at the loop deck's settings
+       rather than the circuit. The reference slice has not been run through the same analysis.
+       No transistor record at converged settings exists, so the model's SNDR stands only
+       beside the 65.4 dB record.
      - ``make spectrum CORNER=ff_hot CODE=7``; signoff/pending (spectrum_gap)
    * - R2
      - The model had no VCO mismatch, while the f0 of VCO P against VCO N spreads 12.4 %
@@ -331,7 +336,8 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        over 15 samples) but ran 25 % fast at ff_hot and settled late. A second (a 1:1 offset
        mirror at L = 1) gave 9.4 % sigma over 30 samples, moved the ff code to 6 and left the
        ff_hot third harmonic at -45.01 dB, so the cell stays at the third cut
-       (doc/attempts/vco_mismatch.md). The CI run of 49f2c11 reads 68.2 / 70.1 / 63.7 dB.
+       (doc/attempts/vco_mismatch.md). The CI run of 49f2c11 reads 68.2 / 70.1 / 63.7 dB, that of
+       3991675 (VCO P alone, VCO N mirrored) 68.3 / 73.9 / 64.9 dB (doc/model.md).
      - model bench (sndr_mismatch); signoff/pending (vco_mismatch)
    * - R3
      - The ring's edges come at unequal spacing, while the model counted edges at equal
@@ -344,8 +350,10 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        landed model read 0.70, 0.53 and 0.75 (doc/vco_loop.md, doc/model.md). The vco deck with
        the quantizer cells on the phases, clocked at 100 MHz (``make vco-loop``), reads the same
        f0, Kv, reach, saturated frequency and odd edge within 0.1 % and the same third harmonic
-       within 0.2 dB at tt and ff_hot, so the model keeps the bare deck's curves. The ring
-       driven by a loop run's VP and VN has not been run.
+       within 0.2 dB at tt and ff_hot, so the model keeps the bare deck's curves. Driven by
+       the VP and VN of a 4.6 us loop slice with a tone at tt, the rings follow their static
+       curve within 1.6 to 1.7 edges over 352 clocks, the count's own quantization
+       (scripts/driven_ring.py, doc/vco_loop.md); ss_cold and ff_hot were not run.
      - vco and model benches at every corner; agree bench (loop_code_std, model_code_std)
    * - R4
      - CI took 3 h 17 min on a slow day and ended SIGNOFF FAIL on time-outs: the vco bench
@@ -365,7 +373,15 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        the model's clock loop runs about 1.8 times faster with equal figures, and the tests run
        beside signoff. The clean-clone CI run of 49f2c11 spent 32.1 loop-run equivalents (42 to
        45 % below the review's) and took 2 h 24 min on a slow day with other runs beside it,
-       still past 60 minutes and near the landing limit without them.
+       still past 60 minutes and near the landing limit without them. It did not land either:
+       spec group 6,059 s, then the fault group ran out the 7,200 s, because signoff gives each
+       fault a quarter of -j and each model fault took two rounds. signoff now runs with -j at
+       one and a half times the cores, so each fault runs its corners at once, and the vco, model
+       and agree benches run VCO P alone (doc/vco_bench.md). The clean-clone CI run of 3991675
+       took 8,158 s with two of our runs beside it (faults 569 s against 1,682 s, 29.75
+       loop-run equivalents), about 6,700 s alone: inside the landing limit by 7 %, not within
+       60 minutes, which the 25 loop-deck runs hold out of reach on a slow day
+       (doc/attempts/ci_time.md, pending row ci_time).
      - scripts/bench_cpu.py on the CI run; the CI time in the README
    * - R5
      - Doubling Gm used most of the loop's margin against its own gain: the counts reach 0

@@ -87,12 +87,22 @@ def stray(table, curves, delay, vdd):
     for index, (side, _, bits) in enumerate(SIDES):
         counts = side_counts(table, bits, reads, vdd / 2)
         expected = np.interp(ends, grid, phase[:, index]) - np.interp(starts, grid, phase[:, index])
-        error = counts - expected
-        offset = error.mean()
-        walk = np.concatenate([[0.0], np.cumsum(error - offset)])
-        results[f"stray_{side}_edges"] = float(walk.max() - walk.min())
-        results[f"offset_{side}_edges"] = float(offset)
+        results[f"stray_{side}_edges"], results[f"offset_{side}_edges"] = walk(counts - expected)
     return results
+
+
+def walk(error):
+    """Peak to peak of the cumulative count error after its mean per clock is taken out, and
+    that mean."""
+    offset = float(np.mean(error))
+    path = np.concatenate([[0.0], np.cumsum(error - offset)])
+    return float(path.max() - path.min()), offset
+
+
+def print_figures(delay, results):
+    print(f"delay_ns = {delay * 1e9:.4f}")
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
 
 
 def main(argv=None):
@@ -107,9 +117,7 @@ def main(argv=None):
     except MeasureError as failure:
         print(f"ring_stray: {failure}", file=sys.stderr)
         return 1
-    print(f"delay_ns = {delay * 1e9:.4f}")
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
+    print_figures(delay, results)
     return 0
 
 

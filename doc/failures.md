@@ -248,3 +248,8 @@ went in. Blocks are in the order of the signal path.
   each. signoff now runs with -j at one and a half times the cores, so each fault runs its three
   corners at once, and the model bench runs VCO P alone, which has no mismatch to tell from VCO
   N, at under half the CPU (doc/loop_timing.md, doc/vco_bench.md).
+- **Start-up drift read as bend.** With VCO P alone, the vco bench pairs its -30 mV level with
+  its +30 mV level 80 ns later. At ss_cold the ring is still speeding up then, by about 70 kHz,
+  and the odd fit reads that as bend: -66.3 dB against -83.7 with both rings, where the drift
+  cancels. The row keeps 21 dB of margin there, so the deck was not changed in this change; a
+  longer first level is the fix (doc/vco_bench.md).

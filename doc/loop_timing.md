@@ -174,7 +174,7 @@ ring that follows its curve exactly stays within about 2 edges.
 
 | Settings | Straying P (edges) | Straying N (edges) | Timepoints | Iterations | CPU (s) |
 | --- | --- | --- | --- | --- | --- |
-| loop deck: trap, reltol 1.5e-3, 1 ns step | not measured | not measured | | | stopped after over 4,059 |
+| loop deck: trap, reltol 1.5e-3, 1 ns step | 4.05 | 4.66 | 75,720 | 364,910 | about 3,900 (the second try) |
 | trap, reltol 5e-4, 1 ns step | not measured | not measured | | | stopped after over 6,228 |
 | gear, reltol 1e-3, 1 ns step | not measured | not measured | | | stopped after over 6,228 |
 | reference: gear, reltol 1e-4, 50 ps step (spectrum gap study, other analysis) | 3.4 to 3.7 | 3.4 to 3.7 | | | |
@@ -189,6 +189,18 @@ made by an analysis that was not committed. The baseline row must read near that
 6.8 edges before the two methods can be compared. A 4.6 us slice costs about 2.7 loop runs at
 the deck's settings, so the next attempt runs the slices where nothing else competes for the
 cores, in a process that outlives the session that starts it.
+
+A second try of the baseline slice ran to its end: `ngspice -b run.sp` in build/bend/slice/baseline
+(the deck as above, loop deck settings), started at 19:29 beside the clean-clone CI run of commit
+3991675, ended at 20:39, about 93 % of a core throughout. `python3 scripts/ring_stray.py
+build/bend/slice/baseline/loop.dat build/bend/vco_run/vco.dat` gives 4.05 edges of straying for
+VCO P and 4.66 for VCO N over 352 clocks (V-to-F delay 2.54 ns, mean offsets -0.014 edges).
+That is not near the 6.3 to 6.8 edges that the spectrum gap study's own analysis read for the
+loop deck, so the two methods differ and the reference row of 3.4 to 3.7 edges cannot stand
+beside it: the reference slice (gear, reltol 1e-4, 50 ps) must run through
+scripts/ring_stray.py too. At about three times the loop deck's cost, about 3.3 CPU hours on
+this day, it did not fit beside the CI run in this session, so no setting is yet shown to follow
+the ring's bend more closely than the loop deck.
 
 ngspice-45's `rusage` has no `elapsed`, `tranaccept` or `tranrej` keywords (they print nothing;
 `time`, `accept` and `rejected` do), and it reports no CPU time of its own, so the decks print
@@ -288,3 +300,54 @@ started only when one of its first two had ended. pytest (494 passed) ran beside
 took 112 s. On this day the run is more than twice the 60 minutes asked for, and past the
 landing limit of 120 minutes. Without the spectrum and helper runs beside it (about 190
 core-minutes) it would have taken about 2 h.
+
+### The CI run of commit 3991675
+
+Commit 49f2c11 did not land: on the landing machine its spec group took 6,059 s and the fault
+group then ran out CI's 7,200 s. The fault runs' command lines show why: signoff gives each of the
+four faults an equal share of -j (`-j 2` each on eight cores), so each model fault ran its three
+corners in two rounds. Commit 3991675 runs signoff with -j at one and a half times the cores
+(`SIGNOFF_JOBS` in the Makefile, 12 here), so each fault gets `-j 3` and runs its corners at
+once, and the vco, model and agree benches run VCO P alone at corners without mismatch
+(doc/vco_bench.md, VCO P alone), which takes a vco deck run to 42 to 46 % of the pair's CPU. The
+time-outs of the loop, overload, trim and powerdown benches were raised to three times the runs'
+longer time with twelve side by side.
+
+The table is `python3 scripts/bench_cpu.py build/signoff/norsigma` on the clean-clone CI run of
+commit 3991675 (`env -i ... HOME=/tmp/emptyhome CI=true bash .ci/run` with the shared lock beside
+the clone), started at 18:47. Its unit, the mean loop run at tt, is 26.1 CPU minutes, a slow day
+again.
+
+| Group | Bench or fault | Runs | CPU (min) | Loop-run equivalents | 49f2c11 |
+| --- | --- | --- | --- | --- | --- |
+| spec | loop | 13 | 336.6 | 12.88 | 12.75 |
+| spec | trim | 3 | 130.0 | 4.97 | 4.76 |
+| spec | agree | 3 | 82.0 | 3.14 | 2.93 |
+| spec | overload | 3 | 65.0 | 2.49 | 2.78 |
+| spec | model | 3 | 29.7 | 1.14 | 1.03 |
+| spec | powerdown | 2 | 28.2 | 1.08 | 1.07 |
+| spec | quantizer | 3 | 21.0 | 0.80 | 0.70 |
+| spec | vco | 3 | 12.2 | 0.47 | 0.88 |
+| spec | startup, flow, cmfb, noise, logic | 11 | 13.1 | 0.50 | 0.48 |
+| fault | cdac_unit_tenfold (model) | 3 | 24.4 | 0.93 | 1.71 |
+| fault | cc_tenth (model) | 3 | 24.1 | 0.92 | 1.68 |
+| fault | trim_tail_double (vco) | 3 | 11.2 | 0.43 | 1.34 |
+| fault | clamp_late (logic) | 1 | 0.0 | 0.00 | |
+| all | | 54 | 777.5 | 29.75 | 32.12 |
+
+The whole `.ci/run` took 8,158 s (2 h 16 min) and exited 0: pytest 504 passed (beside signoff),
+SIGNOFF PASS for signoff/frontend.toml and SIGNOFF OPEN for signoff/norsigma.toml, whose only
+failing item is the listed miss cc_tenth. The spec group took 7,549 s (18:48 to 20:54) and the
+fault group 569 s against 1,682 s, all nine fault runs side by side. Two runs of our own ran
+beside it, each in its own session and so with its own scheduler share of a whole core: the
+ff_hot spectrum all along and a 4.6 us loop slice from 19:29 to 20:39 (section
+Settings on the ring's bend). The CI's runs therefore had about 6.4 of the eight cores on
+average (each loop run got 52 % of a core), and alone on this day the spec group would have
+taken about 6,100 s and the whole run about 6,700 s (1 h 52 min), below the 120-minute landing
+limit by about 7 %, but not within the 60 minutes asked for.
+
+The model and vco runs cost little of the spec group, whose 25 loop-deck runs (22 of them for
+locked rows) are about 84 % of its CPU, so its length barely moved. The last runs to end were the
+three overload runs (20:22 to 20:53; own rows, which signoff starts after every locked row's
+run), alone on three cores from 20:42. doc/attempts/ci_time.md keeps the analysis of the
+floor and the three attempts.

@@ -61,8 +61,14 @@ certain parameter: it moves by up to 20 % with the simulator settings (doc/vco_b
 The block runs have no mismatch, so VCO N is VCO P with its input on the other side of VCM, and
 the bench runs VCO P alone over both signs of the drive, at 42 to 46 % of the pair's CPU. VCO P
 alone reads the bend 0.7 dB stronger than the pair at tt and within the settings' scatter at
-ff_hot (doc/vco_bench.md, VCO P alone), so the model's curve is at least as bent as the pair's. The two VCOs of the model still differ: each mismatch seed draws its own
-f0 and Kv offsets.
+ff_hot (doc/vco_bench.md, VCO P alone), so the model's curve is at least as bent as the
+pair's. The two VCOs of the model still differ: each mismatch seed draws its own f0 and Kv
+offsets. With both rings simulated, their curves had differed by up to 82 kHz at +/-30 mV at
+ss_cold (and 12 kHz at tt, 5 kHz at ff_hot) though the cells are equal: the +/-30 mV levels come
+first after start-up, where the ss_cold ring is still settling. The model read that difference as
+a mismatch of curve shape, and without it the worst of the 100 mismatch seeds moves from 70.1 to
+73.9 dB at ss_cold, from 63.7 to 64.9 dB at ff_hot and from 68.2 to 68.3 dB at tt (CI runs of
+49f2c11 and 3991675). The model draws no curve-shape mismatch of its own.
 
 The frontend is simulated as its extracted netlist. Its OP and ON nodes are labelled in the
 layout, so the bench adds them to the subcircuit's pins in a copy of the netlist. The VCO inputs
@@ -153,6 +159,13 @@ off and 75.17 dB with straight curves.
 On the ff_hot parameters of the CI run of commit 49f2c11 (vco deck at reltol 3e-5 and 20 ps,
 delay 2.94 ns) the same seed reads 64.34 dB all on, 67.82 dB with the VCO mismatch off and
 74.99 dB with straight curves, and no other term moves it by more than 0.5 dB.
+
+On the ff_hot parameters of the CI run of commit 3991675 (VCO P alone, delay 2.96 ns; `python3
+scripts/sndr_terms.py model_params.json --seed 48`), the same seed reads 65.44 dB all on, 67.93 dB
+with the VCO mismatch off, 75.20 dB with straight curves, 65.53 dB with the noise off and 65.49
+and 65.44 dB with the Gm's cubic term off and even ring edges. The seed costs 2.5 dB through the
+VCO offset, against 3.5 dB on the pair's curves, whose small numerical difference between P and
+N had added a mismatch of curve shape (Parameters from the block runs, above).
 
 ## Limits of the model
 

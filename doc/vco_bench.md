@@ -187,3 +187,15 @@ vco schematics), three runs side by side beside other jobs:
 
 At ff_hot the row vco_linearity keeps 0.40 dB of margin against 0.58 with the pair; at ss_cold
 the bend lies near the settings' floor, where both figures are far inside the limit.
+
+The ss_cold figure shows what VCO P alone gives up. The sweep's first two levels (-30 mV from
+300 ns, +30 mV from 380 ns) come while the ring is still speeding up after start-up at ss_cold.
+In the pair's table of the CI run of 49f2c11 the mean of f_P and f_N lies 162 kHz below f0 at
+-30 mV and 93 kHz below at +30 mV, against 229.8 and 228.9 kHz at -60 and +60 mV, so about 70 kHz
+of drift separates the first two levels (4 kHz at tt, 1.4 kHz at ff_hot). The pair measures
+both rings in the same window, so the drift cancels in f_P - f_N; VCO P alone pairs its -30 mV
+level with its +30 mV level 80 ns later, and the drift enters the odd part of the curve. That is
+why its ss_cold third harmonic reads -66.3 dB against -83.7. At tt and ff_hot the drift is 30
+to 50 times smaller. A longer first level would remove it; the deck was left as it is for this
+change, because ss_cold's bend lies 21 dB inside the row's limit and the model's ss_cold SNDR
+reads 74.35 dB against 74.33 with the pair.

@@ -89,4 +89,42 @@ in every model bench.
 
 ## The ring driven by the loop
 
-Not run. The loop slices of the bend work and `scripts/ring_stray.py` were not used here.
+Do the rings follow their static curve under the waveforms that the loop puts on VP and VN, or
+do they stray from it as the loop deck's rings do? The drive is the 4.6 us tone slice at tt
+(code 16, vin 0, a -3 dBFS tone at 292.97 kHz) that ran to its end at the loop deck's settings
+(build/bend/slice/baseline, doc/loop_timing.md, settings on the ring's bend). `python3
+scripts/driven_ring.py deck build/bend/slice/baseline/loop.dat build/bend/vco_run/vco.sp
+build/bend/driven/driven.sp` takes the vco deck as the vco bench wrote it at tt and code 16 (both
+rings, gate loads on the phases, its header and cells), drops its own drive (the sweep source,
+the two followers and the 4 kOhm resistors) and drives each ring's input with VCM plus the
+slice's VP - VCM or VN - VCM through an ideal follower, as PWL sources on a 0.1 ns grid; it saves
+all fifteen phases of both rings and runs as long as the slice. Its `.option` line was then set
+by hand to the vco deck's present settings (gear, reltol 3e-5; the written deck had 1e-5), with
+the 20 ps cap that the script sets, and it ran with `ngspice -b driven.sp` and the signoff
+start-up file in build/bend/driven, one thread, 31 minutes of wall time alone on a core.
+
+`python3 scripts/driven_ring.py measure build/bend/slice/baseline/loop.dat
+build/bend/driven/driven.dat build/bend/vco_run/vco.dat` counts each driven ring's edges in the
+slice's clock windows after READY (the windows that the loop's quantizer reads, two clocks
+before each read) and prints the peak to peak of the cumulative difference, after its mean is
+taken out, against two things: the count that the vco bench's static curve predicts through the
+V-to-F delay (2.54 ns), as scripts/ring_stray.py does for the loop's own counts, and the loop's
+own counts (DP and DN).
+
+| Over 352 clocks after READY (edges) | VCO P | VCO N |
+| --- | --- | --- |
+| driven ring against its static curve | 1.64 | 1.69 |
+| loop deck's count against the static curve (scripts/ring_stray.py) | 4.05 | 4.66 |
+| loop deck's count against the driven ring | 4.21 | 5.15 |
+
+Driven by the very waveforms of the loop, and simulated at the vco deck's settings, the rings
+follow their static curve within about 1.7 edges, the size of the count's own quantization
+(a ring on its curve reads under 2 in the script's tests). In the loop deck the same rings, fed
+the same VP and VN, stray 4 to 5 edges from it. What differs between the two runs is the
+simulator settings (trap at reltol 1.5e-3 with a 1 ns cap against gear at 3e-5 with 20 ps), the
+quantizer cells on the phases (which move the static curve by under 0.1 %, above) and the drive's
+source impedance (ideal here). This points at the loop deck's run, most likely its settings,
+as the source of the extra straying, and away from a dynamic effect of the ring under the loop's
+waveforms. It does not yet show that the straying is what raises the transistor spectrum's third
+harmonic: that needs the same slice at tight settings through scripts/ring_stray.py, and a
+spectrum at the settings it picks, neither of which has been run.
