@@ -131,6 +131,21 @@ def without_ring_n(text):
     return "\n".join(out) + "\n"
 
 
+MISMATCH_ON = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*1\b", re.IGNORECASE | re.MULTILINE)
+
+
+def check_no_mismatch(header):
+    """Fail where the run's header switches the kit's mismatch on: VCO N then differs from VCO P,
+    and VCO P alone cannot stand for both."""
+    try:
+        with open(header) as handle:
+            text = handle.read()
+    except OSError as missing:
+        raise SpiceError(f"cannot read the header {header}: {missing}")
+    if MISMATCH_ON.search(text):
+        raise SpiceError("the header switches mismatch on, so VCO N is not VCO P mirrored: run with --pair")
+
+
 def read_quantizer(root):
     try:
         with open(os.path.join(root, QUANTIZER)) as handle:
@@ -161,6 +176,7 @@ def run(workdir, root, header, netlist, vdd, process, code=None, settings=None, 
         quantizer = read_quantizer(root)
         edits.append(lambda text: with_quantizers(text, quantizer))
     if not ring_n:
+        check_no_mismatch(header)
         edits.append(without_ring_n)
 
     def edit(text):

@@ -285,3 +285,15 @@ def test_bench_runs_vco_n_only_when_asked(tmp_path, tables, options, pair):
     run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n", options=options)
     assert run.returncode == 0, run.stderr
     assert ("xvcon " in (tmp_path / "vco.sp").read_text()) == pair
+
+
+def test_ring_p_alone_refuses_a_mismatch_header(tmp_path, tables):
+    run = bench(tmp_path, f"cp {tables / 'code14.dat'} vco.dat\n")
+    assert run.returncode == 0
+    (tmp_path / "header.spice").write_text("* sample\n.param MC_MM_SWITCH=1\n")
+    with pytest.raises(spice_run.SpiceError, match="--pair"):
+        vco.check_no_mismatch(str(tmp_path / "header.spice"))
+    (tmp_path / "header.spice").write_text("* nominal\n.param MC_MM_SWITCH=0\n")
+    vco.check_no_mismatch(str(tmp_path / "header.spice"))
+    with pytest.raises(spice_run.SpiceError, match="cannot read"):
+        vco.check_no_mismatch(str(tmp_path / "none.spice"))

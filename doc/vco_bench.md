@@ -151,7 +151,8 @@ f_N at a drive u as f_P at -u. The sweep holds every level at both signs except 
 and the 450 mV saturation level, which have no level of the other sign and are left out of the
 pairs; the saturated frequency and the delay come from VCO P as before. `make mismatch` runs the
 vco bench with `--pair`, because it needs VCO P against VCO N, and `--quantizers` keeps both
-rings too.
+rings too. Without `--pair`, `tb/vco.py` fails where the run's header switches the kit's
+mismatch on (MC_MM_SWITCH = 1), because VCO P then no longer stands for VCO N.
 
 Each run below is the deck that the model bench wrote at that corner in the clean-clone CI run
 of commit 49f2c11, run with `ngspice -b` with only VCO N and its loads taken out, or with the
