@@ -319,8 +319,11 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        unfinished by the work session's end, and so was its next start. The 4.6 us slice at the
        loop deck's settings has run to its end: its rings stray 4.05 and 4.66 edges from their
        bench curve, while the vco deck's rings driven by that slice's VP and VN stray 1.64 and
-       1.69 (scripts/driven_ring.py, doc/vco_loop.md), which points at the loop deck's settings
-       rather than the circuit. The reference slice has not been run through the same analysis.
+       1.69 at the vco deck's settings and 2.46 and 2.00 at the loop deck's
+       (scripts/driven_ring.py, doc/vco_loop.md). So the settings alone give about half the
+       loop's straying; the rest comes from what the loop adds to the ring (most likely the
+       clocked quantizers on the phases), and whether it is the circuit's is not yet known.
+       The reference slice has not been run through the same analysis.
        No transistor record at converged settings exists, so the model's SNDR stands only
        beside the 65.4 dB record.
      - ``make spectrum CORNER=ff_hot CODE=7``; signoff/pending (spectrum_gap)
@@ -351,9 +354,11 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        the quantizer cells on the phases, clocked at 100 MHz (``make vco-loop``), reads the same
        f0, Kv, reach, saturated frequency and odd edge within 0.1 % and the same third harmonic
        within 0.2 dB at tt and ff_hot, so the model keeps the bare deck's curves. Driven by
-       the VP and VN of a 4.6 us loop slice with a tone at tt, the rings follow their static
-       curve within 1.6 to 1.7 edges over 352 clocks, the count's own quantization
-       (scripts/driven_ring.py, doc/vco_loop.md); ss_cold and ff_hot were not run.
+       the VP and VN of a 4.6 us loop slice with a tone at tt, the bare rings follow their
+       static curve within 1.6 to 1.7 edges over 352 clocks at the vco deck's settings (the
+       count's own quantization) and 2.0 to 2.5 at the loop deck's, against 4 to 5 for the
+       loop's own rings (scripts/driven_ring.py, doc/vco_loop.md); the driven ring with the
+       quantizers on its phases, ss_cold and ff_hot were not run.
      - vco and model benches at every corner; agree bench (loop_code_std, model_code_std)
    * - R4
      - CI took 3 h 17 min on a slow day and ended SIGNOFF FAIL on time-outs: the vco bench

@@ -93,10 +93,11 @@ levels at ss_cold carried the ring's start-up drift differently in P and N, doc/
 These figures stand only beside a transistor record. The only one is still the tt spectrum at
 the loop deck's settings, which reads 65.4 dB against 76.0 dB for the model on the same record
 (doc/spectrum.md). On a 4.6 us tone slice at tt the loop deck's rings stray 4.1 and 4.7 edges
-from their bench curve, while the vco deck's rings driven by that slice's own VP and VN stray 1.6
-and 1.7, the count's quantization (doc/vco_loop.md), which points at the loop deck's settings
-rather than the circuit. The reference slice at tight settings has not been run through the same
-analysis, and the ff_hot spectrum at tighter settings was started again and had not ended when
+from their bench curve, while the bare rings of the vco deck driven by that slice's own VP and VN
+stray 1.6 and 1.7 at the vco deck's settings and 2.0 and 2.5 at the loop deck's (doc/vco_loop.md):
+the settings give about half the straying, and the rest comes from what the loop adds to the ring,
+not yet known to be the circuit's or the simulator's. The reference slice at tight settings has
+not been run through the same analysis, and the ff_hot spectrum at tighter settings was started again and had not ended when
 the work session stopped (doc/loop_timing.md, doc/spectrum_gap.md), so the gap stays listed in
 `signoff/pending` (spectrum_gap).
 

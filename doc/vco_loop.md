@@ -111,20 +111,29 @@ taken out, against two things: the count that the vco bench's static curve predi
 V-to-F delay (2.54 ns), as scripts/ring_stray.py does for the loop's own counts, and the loop's
 own counts (DP and DN).
 
+A second driven run takes the loop deck's own settings: the same deck with its `.option` line set
+to `klu bypass=1 reltol=1.5e-3 trtol=1` (trap, and the truncation tolerance that XSPICE forces in
+the loop deck) and its `.tran` line to `1n 4.5999e-06` as in the loop deck, in
+build/bend/driven_loose, 13 minutes of wall time alone on a core.
+
 | Over 352 clocks after READY (edges) | VCO P | VCO N |
 | --- | --- | --- |
-| driven ring against its static curve | 1.64 | 1.69 |
+| driven ring, vco deck settings (gear, reltol 3e-5, 20 ps), against its static curve | 1.64 | 1.69 |
+| driven ring, loop deck settings (trap, reltol 1.5e-3, trtol 1, 1 ns), against its static curve | 2.46 | 2.00 |
 | loop deck's count against the static curve (scripts/ring_stray.py) | 4.05 | 4.66 |
-| loop deck's count against the driven ring | 4.21 | 5.15 |
+| loop deck's count against the driven ring at the vco deck's settings | 4.21 | 5.15 |
+| loop deck's count against the driven ring at the loop deck's settings | 5.34 | 5.06 |
 
-Driven by the very waveforms of the loop, and simulated at the vco deck's settings, the rings
-follow their static curve within about 1.7 edges, the size of the count's own quantization
-(a ring on its curve reads under 2 in the script's tests). In the loop deck the same rings, fed
-the same VP and VN, stray 4 to 5 edges from it. What differs between the two runs is the
-simulator settings (trap at reltol 1.5e-3 with a 1 ns cap against gear at 3e-5 with 20 ps), the
-quantizer cells on the phases (which move the static curve by under 0.1 %, above) and the drive's
-source impedance (ideal here). This points at the loop deck's run, most likely its settings,
-as the source of the extra straying, and away from a dynamic effect of the ring under the loop's
-waveforms. It does not yet show that the straying is what raises the transistor spectrum's third
-harmonic: that needs the same slice at tight settings through scripts/ring_stray.py, and a
-spectrum at the settings it picks, neither of which has been run.
+Driven by the very waveforms of the loop, the rings follow their static curve within 1.6 to 1.7
+edges at the vco deck's settings, the size of the count's own quantization (a ring on its curve
+reads under 2 in the script's tests), and within 2.0 to 2.5 edges at the loop deck's settings. In
+the loop deck the same rings, fed the same VP and VN, stray 4 to 5 edges from it. So the loop
+deck's settings alone, on the bare ring, give about half the straying that the loop shows. The
+rest comes from what the loop adds to the ring: the quantizer cells clocked on the phases (whose
+static effect on the curve is under 0.1 %, above, but whose kick at every clock edge a static
+curve cannot show), the impedance of VP and VN (ideal in the driven run), the bias and supply
+shared with the rest of the core, or the settings acting on the whole circuit. Which of these
+it is, and so whether the straying is the circuit's or the simulator's, is not yet known. The
+next runs are the driven deck with the quantizer cells on the phases (`--quantizers` does this
+for the vco bench, at about six times the cost) and the same slice at tight settings through
+scripts/ring_stray.py.
