@@ -311,7 +311,9 @@ corners in two rounds. Commit 3991675 runs signoff with -j at one and a half tim
 once, and the vco, model and agree benches run VCO P alone at corners without mismatch
 (doc/vco_bench.md, VCO P alone), which takes a vco deck run to 42 to 46 % of the pair's CPU. The
 time-outs of the loop, overload, trim and powerdown benches were raised to three times the runs'
-longer time with twelve side by side.
+longer time with twelve side by side, and after the CI run below those of the loop, trim and
+quantizer benches to at least three times its longest runs (55, 90 and 15 minutes: 170, 270 and
+45 minutes; the overload bench, the same deck, keeps the loop's).
 
 The table is `python3 scripts/bench_cpu.py build/signoff/norsigma` on the clean-clone CI run of
 commit 3991675 (`env -i ... HOME=/tmp/emptyhome CI=true bash .ci/run` with the shared lock beside
