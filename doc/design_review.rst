@@ -316,7 +316,7 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        choose the setting and the ff_hot spectrum at code 7 were started and stopped before
        they ended (doc/loop_timing.md, doc/spectrum_gap.md). The ff_hot spectrum at code 7 was
        started again at reltol 5e-4, a setting not yet checked by a slice, and was stopped
-       unfinished by the work session's end, and so was its next start. The 4.6 us slice at the
+       unfinished by the work session's end; its next start ran to its end (below). The 4.6 us slice at the
        loop deck's settings has run to its end: its rings stray 4.05 and 4.66 edges from their
        bench curve, while the vco deck's rings driven by that slice's VP and VN stray 1.64 and
        1.69 at the vco deck's settings and 2.46 and 2.00 at the loop deck's
@@ -324,8 +324,11 @@ Figures name the run that made them. "Not met" rows stay in signoff/pending with
        loop's straying; the rest comes from what the loop adds to the ring (most likely the
        clocked quantizers on the phases), and whether it is the circuit's is not yet known.
        The reference slice has not been run through the same analysis.
-       No transistor record at converged settings exists, so the model's SNDR stands only
-       beside the 65.4 dB record.
+       The ff_hot spectrum at code 7 and reltol 5e-4 ran to its end: 64.4 dB in band on the
+       transistors (64.1 with the .noise estimate) against 69.8 dB for the model on the same
+       record (doc/spectrum.md), so the circuit at ff_hot sits above 62 dB at those settings,
+       not near 58, and the model still reads 5.5 dB above it. No record at settings shown to
+       follow the bend exists yet.
      - ``make spectrum CORNER=ff_hot CODE=7``; signoff/pending (spectrum_gap)
    * - R2
      - The model had no VCO mismatch, while the f0 of VCO P against VCO N spreads 12.4 %

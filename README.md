@@ -90,16 +90,19 @@ its bend, so the bend and the mismatch together set the figure. tt reads 70.4 dB
 68.3) and ss_cold 74.4 dB (worst seed 73.9, against 70.1 with the pair's curves, whose first
 levels at ss_cold carried the ring's start-up drift differently in P and N, doc/model.md).
 
-These figures stand only beside a transistor record. The only one is still the tt spectrum at
-the loop deck's settings, which reads 65.4 dB against 76.0 dB for the model on the same record
-(doc/spectrum.md). On a 4.6 us tone slice at tt the loop deck's rings stray 4.1 and 4.7 edges
-from their bench curve, while the bare rings of the vco deck driven by that slice's own VP and VN
+These figures stand only beside a transistor record. There are two (doc/spectrum.md): the tt
+spectrum at the loop deck's settings, 65.4 dB against 76.0 dB for the model on the same record,
+and the ff_hot spectrum at code 7 and reltol 5e-4 (`make spectrum CORNER=ff_hot CODE=7`, 15,155 s
+of CPU on the cells of this commit, run from commit 5be0b7a), 64.4 dB (64.1 with the .noise estimate) against 69.8 dB,
+a 5.5 dB gap, again mostly the third harmonic (read from the same spectra by a short analysis not
+in the repository). So the transistors at ff_hot sit above the 62 dB row at those settings, and
+the model above the transistors. On a 4.6 us tone slice at tt the loop deck's rings stray 4.1
+and 4.7 edges from their bench curve, while the bare rings of the vco deck driven by that slice's own VP and VN
 stray 1.6 and 1.7 at the vco deck's settings and 2.0 and 2.5 at the loop deck's (doc/vco_loop.md):
 the settings give about half the straying, and the rest comes from what the loop adds to the ring,
 not yet known to be the circuit's or the simulator's. The reference slice at tight settings has
-not been run through the same analysis, and the ff_hot spectrum at tighter settings was started again and had not ended when
-the work session stopped (doc/loop_timing.md, doc/spectrum_gap.md), so the gap stays listed in
-`signoff/pending` (spectrum_gap).
+not been run through the same analysis (doc/loop_timing.md, doc/spectrum_gap.md), so the gap
+stays listed in `signoff/pending` (spectrum_gap).
 
 The frontend signs off on its own: `signoff run signoff/frontend.toml` gives SIGNOFF PASS with
 zero DRC errors (Magic and the PDK's KLayout deck), an LVS match and pex, 55,620 um2, and its

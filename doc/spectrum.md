@@ -25,3 +25,15 @@ Run: `signoff sim tb/spectrum/spectrum.toml loop params --corner tt --at vin=0 -
 | model | 76.0 | -0.001 | 5.061 |
 
 The transistor record and the model differ by 10.6 dB, more than 3 dB, so the model's SNDR is not quoted at this corner until the gap is explained.
+
+## ff_hot, trim code 7, trap, reltol 0.0005, 1 ns step cap
+
+Run: `signoff sim tb/spectrum/spectrum.toml loop params -D code=7 --corner ff_hot --at vin=0 --at trim=7 --at tone=0.70795 --at ftone=292968.75 --at tstop=11.4u --at looptol=5e-4 --samples 0 -j 2 --out build/spectrum/ff_hot_7`, simulator settings `.option seed=1`, `.option klu bypass=1 reltol=0.0005`, `.tran 1n 11.4u`.
+
+| Record | In-band SNDR (dB) | Mean code | Code rms |
+| --- | --- | --- | --- |
+| transistor loop | 64.4 | 0.000 | 5.199 |
+| transistor loop with thermal noise (47.9 nV/rtHz, SNR 76.0 dB) | 64.1 | | |
+| model | 69.8 | 0.001 | 5.224 |
+
+The transistor record and the model differ by 5.5 dB, more than 3 dB, so the model's SNDR is not quoted at this corner until the gap is explained.
