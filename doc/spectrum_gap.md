@@ -73,8 +73,11 @@ the same commands, gave 62.8 dB against 69.2 dB, with the third harmonic at -50.
    would have stopped it, to free a core for the CI run. It was started again with `make
    spectrum CORNER=ff_hot CODE=7` (the same loop run, with the params bench beside it) at 12:22
    on the day of the CI run of commit 49f2c11, on one core beside that CI run, and had used
-   more than three hours of CPU without ending when the work session stopped it. No ff_hot
-   record exists yet.
+   more than three hours of CPU without ending when the work session stopped it. A third
+   start, `make spectrum CORNER=ff_hot CODE=7` in a clean clone of commit 5be0b7a at 18:05 on
+   the day of the CI run of commit 3991675, ran to its end in 15,155 s of CPU: 64.4 dB in band
+   on the transistors (64.1 dB with the .noise estimate) against 69.8 dB for the model on the
+   same record, a gap of 5.5 dB, mostly the third harmonic (doc/spectrum.md).
 
 ## Open
 
