@@ -102,13 +102,6 @@ def driven_deck(text, loop, step=DRIVE_STEP, step_cap="20p"):
     return "\n".join(out) + "\n"
 
 
-def ring_edges(table, prefix, level):
-    """Sorted times of every edge of a ring's fifteen phases: 30 edges a period."""
-    time = column(table, "time")
-    edges = [vco_post.crossings(time, column(table, f"v({prefix}{k})"), level) for k in range(STAGES)]
-    return np.sort(np.concatenate(edges))
-
-
 def counts_in(edges, starts, ends):
     """Number of edges in each window [start, end)."""
     return np.searchsorted(edges, ends) - np.searchsorted(edges, starts)
@@ -117,19 +110,16 @@ def counts_in(edges, starts, ends):
 def compare(loop, driven, curves, delay, vdd):
     """Per ring: the driven ring's straying from its static curve, and the loop's counts'
     straying from the driven ring's, over the clocks after READY (edges)."""
-    edges, first = ring_stray.read_edges(loop, vdd)
-    grid, phase = ring_stray.predicted_phase(loop, curves, delay)
-    reads = edges[first:]
-    starts = edges[first - ring_stray.LATENCY:-ring_stray.LATENCY]
-    ends = edges[first - ring_stray.LATENCY + 1:len(edges) - ring_stray.LATENCY + 1]
+    reads, starts, ends, expected = ring_stray.count_windows(loop, curves, delay, vdd)
     if column(driven, "time")[-1] < ends[-1]:
         raise MeasureError("the driven run ends before the loop record's last clock")
     results = {"clocks": len(reads)}
     for index, (side, prefix) in enumerate(RINGS):
-        ring = counts_in(ring_edges(driven, prefix, vdd / 2), starts, ends)
-        expected = np.interp(ends, grid, phase[:, index]) - np.interp(starts, grid, phase[:, index])
+        # all fifteen phases: 30 edges a period
+        ring = counts_in(vco_post.ring_edges(driven, prefix, vdd / 2, range(STAGES)), starts, ends)
         loop_counts = side_counts(loop, f"d{side}", reads, vdd / 2)
-        results[f"driven_stray_{side}_edges"], results[f"driven_offset_{side}_edges"] = ring_stray.walk(ring - expected)
+        results[f"driven_stray_{side}_edges"], results[f"driven_offset_{side}_edges"] = \
+            ring_stray.walk(ring - expected[index])
         results[f"loop_stray_{side}_edges"], results[f"loop_offset_{side}_edges"] = ring_stray.walk(loop_counts - ring)
     return results
 

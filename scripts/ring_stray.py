@@ -76,18 +76,26 @@ def read_edges(table, vdd):
     return edges, first
 
 
-def stray(table, curves, delay, vdd):
-    """Per ring: peak-to-peak of the cumulative count error (edges) after its mean per clock is
-    taken out, that mean (edges a clock), and the clock count."""
+def count_windows(table, curves, delay, vdd):
+    """The clock edges after READY, the start and end of the ring edges that each one reads
+    (LATENCY clocks back), and each ring's predicted count in those windows, shape (2, clocks)."""
     edges, first = read_edges(table, vdd)
     grid, phase = predicted_phase(table, curves, delay)
     reads = edges[first:]
     starts, ends = edges[first - LATENCY:-LATENCY], edges[first - LATENCY + 1:len(edges) - LATENCY + 1]
+    expected = [np.interp(ends, grid, phase[:, index]) - np.interp(starts, grid, phase[:, index])
+                for index in range(len(SIDES))]
+    return reads, starts, ends, expected
+
+
+def stray(table, curves, delay, vdd):
+    """Per ring: peak-to-peak of the cumulative count error (edges) after its mean per clock is
+    taken out, that mean (edges a clock), and the clock count."""
+    reads, _, _, expected = count_windows(table, curves, delay, vdd)
     results = {"clocks": len(reads)}
     for index, (side, _, bits) in enumerate(SIDES):
         counts = side_counts(table, bits, reads, vdd / 2)
-        expected = np.interp(ends, grid, phase[:, index]) - np.interp(starts, grid, phase[:, index])
-        results[f"stray_{side}_edges"], results[f"offset_{side}_edges"] = walk(counts - expected)
+        results[f"stray_{side}_edges"], results[f"offset_{side}_edges"] = walk(counts - expected[index])
     return results
 
 

@@ -59,9 +59,10 @@ def frequency(edges, start, end):
     return intervals / (EDGES_PER_PERIOD * (inside[intervals] - inside[0]))
 
 
-def ring_edges(table, prefix, level):
+def ring_edges(table, prefix, level, phases=PHASES):
+    """Sorted times of every crossing of level by the ring's saved phases."""
     time = column(table, "time")
-    edges = [crossings(time, column(table, f"v({prefix}{phase})"), level) for phase in PHASES]
+    edges = [crossings(time, column(table, f"v({prefix}{phase})"), level) for phase in phases]
     return np.sort(np.concatenate(edges))
 
 
@@ -92,7 +93,11 @@ def sweep(table, vdd):
     at drive u as f_P at -u, since VCO N is the same cell with its input on the other side of
     VCM. A level with no level of the other sign is then left out.
     """
-    ring_p = ring_sweep(table, vdd, "pp")
+    return pairs(table, vdd, ring_sweep(table, vdd, "pp"))
+
+
+def pairs(table, vdd, ring_p):
+    """sweep's (drive, f_P, f_N) from VCO P's own (drive, f_P) levels."""
     if has_ring_n(table):
         ring_n = ring_sweep(table, vdd, "pn")
         return [(u, fp, fn) for (u, fp), (_, fn) in zip(ring_p, ring_n)]
@@ -304,7 +309,8 @@ def odd_edge_fraction(table, vdd):
 
 
 def figures(table, vdd):
-    points = sweep(table, vdd)
+    ring_p = ring_sweep(table, vdd, "pp")
+    points = pairs(table, vdd, ring_p)
     f0_p, f0_n = at_drive(points, 0.0)
     level = slope_level(points)
     plus_p, plus_n = at_drive(points, level)
@@ -312,7 +318,7 @@ def figures(table, vdd):
     # VIN of each VCO moves by the drive
     kv_p = (plus_p - minus_p) / (2 * level)
     kv_n = (minus_n - plus_n) / (2 * level)
-    saturated = [fp for u, fp in ring_sweep(table, vdd, "pp") if u >= SATURATION_DRIVE]
+    saturated = [fp for u, fp in ring_p if u >= SATURATION_DRIVE]
     if not saturated:
         raise MeasureError("no saturation level")
     current = supply_current(table, points)

@@ -191,7 +191,9 @@ def test_with_settings_needs_one_of_each(text):
         vco.with_settings(text, vco.LOOSE)
 
 
-def test_run_with_loose_settings(tmp_path, tables, monkeypatch):
+def stand_in_run(tmp_path, tables, monkeypatch):
+    """vco.run's arguments up to the process, with an ngspice on PATH that copies the code 14
+    table in place of a run."""
     fake = tmp_path / "bin"
     fake.mkdir()
     (fake / "ngspice").write_text(f"#!/bin/sh\ncp {tables / 'code14.dat'} vco.dat\n")
@@ -199,8 +201,12 @@ def test_run_with_loose_settings(tmp_path, tables, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
-    results = vco.run(str(tmp_path), ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8,
-                      "tt", settings=vco.LOOSE)
+    return str(tmp_path), ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8
+
+
+def test_run_with_loose_settings(tmp_path, tables, monkeypatch):
+    arguments = stand_in_run(tmp_path, tables, monkeypatch)
+    results = vco.run(*arguments, "tt", settings=vco.LOOSE)
     assert results["trim_code"] == 14
     text = (tmp_path / "vco.sp").read_text()
     assert tran_line(text)[4] == vco.LOOSE[1] and ".param code=14" in text.splitlines()
@@ -265,19 +271,11 @@ def test_without_ring_n_fails_on_a_vco_n_phase_left_behind():
 
 
 def test_run_with_ring_p_alone(tmp_path, tables, monkeypatch):
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text(f"#!/bin/sh\ncp {tables / 'code14.dat'} vco.dat\n")
-    (fake / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    vco.run(str(tmp_path), ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8,
-            "tt", ring_n=False)
+    arguments = stand_in_run(tmp_path, tables, monkeypatch)
+    vco.run(*arguments, "tt", ring_n=False)
     assert "xvcon" not in (tmp_path / "vco.sp").read_text()
     with pytest.raises(spice_run.SpiceError):
-        vco.run(str(tmp_path), ROOT, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 1.8,
-                "tt", quantizers=True, ring_n=False)
+        vco.run(*arguments, "tt", quantizers=True, ring_n=False)
 
 
 @pytest.mark.parametrize("options, pair", [((), False), (("--pair",), True), (("--quantizers",), True)])
